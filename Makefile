@@ -1,0 +1,51 @@
+# enamel-dusk flow
+
+CONFIG  ?= signoff/enamel_dusk.toml
+BENCH   ?= frame
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists rtl frame sim check test clean
+
+all: netlists rtl
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# LOGIC
+rtl: build/rtl/sequencer_bench.vvp
+
+# The benches' sequencer settles after 20 clocks, so the second frame is the first valid one.
+build/rtl/sequencer_bench.vvp: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -P sequencer.SETTLE_CYCLES=20 -o $@ $<
+
+build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# ONE BENCH AT ONE CORNER
+frame: all
+	signoff sim $(CONFIG) frame --corner tt --samples 0
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# WHOLE CHECK
+check: all test
+	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+test: build/rtl/sequencer_tb.vvp
+	vvp -n $<
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,62 @@
+pdbias: photodiode bias of pixels on the common-gate loop while their FD falls 1.0 V
+.include $ROOT/spice/loop.spice
+.include $ROOT/benches/photodiode.spice
+
+* LOOP AND GATE LINE
+vdd vdda 0 {vdd}
+xloop pdrep vcont vbp vbn vdda 0 loop
+xgl vcont far 0 gate_line
+irep pdrep 0 5p
+
+* PIXELS AT 1, 4.5 AND 20 PA
+* Reset held on, so each FD follows VRST from 1.3 V down to 0.3 V.
+xpix1 pd1 fd1 far rst selb vrst col vdda 0 pixel
+xpix2 pd2 fd2 far rst selb vrst col vdda 0 pixel
+xpix3 pd3 fd3 far rst selb vrst col vdda 0 pixel
+xpd1 pd1 0 photodiode
+xpd2 pd2 0 photodiode
+xpd3 pd3 0 photodiode
+ipd1 pd1 0 1p
+ipd2 pd2 0 4.5p
+ipd3 pd3 0 20p
+vrst vrst 0 1.3
+vrstg rst 0 {vdd}
+vsel selb 0 {vdd}
+vcol col 0 1.5
+
+* OTA FLOOR
+* The output cascode leaves saturation about 3 kT/q above its folding node.
+but ut 0 v = 8.617333e-5*(temper + 273.15)
+
+.control
+save v(pd1) v(pd2) v(pd3) v(fd1) v(pdrep) v(vcont) v(xloop.xota.fr) v(ut)
+dc vrst 1.3 0.3 -0.05
+let pdmax = max(max(vecmax(v(pd1)), vecmax(v(pd2))), vecmax(v(pd3)))
+let pdmin = min(min(vecmin(v(pd1)), vecmin(v(pd2))), vecmin(v(pd3)))
+if abs(pdmax) >= abs(pdmin)
+  let worst = 1000*pdmax
+else
+  let worst = 1000*pdmin
+end
+let n = length(v(vcont)) - 1
+let vc = vecmin(v(vcont))
+let floor = vecmax(v(xloop.xota.fr) + 3*v(ut))
+let margin = 1000*(vc - floor)
+let pdrep = 1000*vecmax(abs(v(pdrep)))
+let span1 = 1000*(vecmax(v(pd1)) - vecmin(v(pd1)))
+let span3 = 1000*(vecmax(v(pd3)) - vecmin(v(pd3)))
+let p1 = 1000*v(pd1)[0]
+let p2 = 1000*v(pd2)[0]
+let p3 = 1000*v(pd3)[0]
+echo "pd_bias_mv = $&worst"
+echo "pd_1pa_mv = $&p1"
+echo "pd_4p5pa_mv = $&p2"
+echo "pd_20pa_mv = $&p3"
+echo "pd_fd_sweep_1pa_mv = $&span1"
+echo "pd_fd_sweep_20pa_mv = $&span3"
+echo "vcont_v = $&vc"
+echo "ota_floor_v = $&floor"
+echo "ota_floor_margin_mv = $&margin"
+echo "pdrep_mv = $&pdrep"
+.endc
+.end

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+specification and the plan, and again later by reading the plan and the specification
+alone. Each finding below is a case that failed on paper. The table keeps its severity,
+the fix taken into the plan, the test or run that covers it, and where it stands now.
+Severity is high where a locked row or the main function fails, medium where a budget
+fails with margin left on the row, and low where only a datasheet figure moves.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - VCONT falls below the OTA's output floor at 70 C with a short, wide common gate, so a 1 pA pixel sits near +140 mV.
+     - high
+     - Long, narrow common gate and an OTA output range down to 0.15 V with 50 mV margin.
+     - pdbias at 70 C prints VCONT and the floor margin.
+     - STATUS_R1
+   * - R2
+     - IREP fed into PDREP has no way out, so PDREP climbs and VCONT pins at its floor.
+     - high
+     - IREP is drawn from PDREP to GND, like a photocurrent.
+     - startup and pdbias print PDREP after settling.
+     - STATUS_R2
+   * - R3
+     - The loop's unity-gain window contradicts itself between phase margin and settling, and a weak-inversion tail slews the gate line far too slowly.
+     - high
+     - f_u 80 to 140 Hz from a constant-gm bias, PDREP at most 45 fF, folding branches at 10x, and a slew boost above 50 mV of error.
+     - loop_ac (boost off) and startup (boost on) at every corner.
+     - STATUS_R3
+   * - R4
+     - A 1 ms bias start-up cannot be met on a 5 ms supply ramp.
+     - medium
+     - bias_start_ms is timed on the 10 us and 0.5 ms ramps, and the 5 ms ramp prints its own start time and judges settle_ms.
+     - startup.
+     - STATUS_R4
+   * - R5
+     - A 7 uW divider leaves VRST 4 to 30 mV low at RST release after a bright row, so rows band when the light changes.
+     - high
+     - Divider Thevenin resistance of 150 kOhm at most, no large decoupling, 4 us reset. Extended by S1 below.
+     - cg prints the VRST residual, frame reads a dark pixel after the other columns' reset charge changes.
+     - STATUS_R5
+   * - R6
+     - The reset pedestal lands the FD near 1.04 V, so it ends below the common gate's saturation at ss_cold.
+     - medium
+     - VRST = 0.44 VDDA so that the FD lands at 1.30 V at tt.
+     - linearity at ss_cold, frame prints the FD after reset.
+     - STATUS_R6
+   * - R7
+     - The first frames after reset integrate for the wrong times while the loop still slews.
+     - high
+     - All RST asserted in reset, one flush frame, VALID low until a settle count expires, the frame bench judges the second frame.
+     - sequencer testbench, frame.
+     - STATUS_R7
+   * - R8
+     - A photocurrent step leaves charge on the photodiode for several frames (image lag).
+     - medium
+     - Benches hold photocurrents constant and make exposures by integration time. The model carries the lag term.
+     - cg and linearity use integration time. The lag record comes with the model.
+     - STATUS_R8
+   * - R9
+     - A level shifter sized at ss_cold sticks at fs, 0 C, 3.6 V with 1.62 V, and the slowest PMOS at sf, 0 C, 3.0 V eats the column headroom.
+     - high
+     - Level shifters sized for fs, 0 C, 3.6 V and 1.62 V, headroom checked at sf, 0 C, 3.0 V.
+     - Crossing runs of the ls bench and the column headroom.
+     - STATUS_R9
+   * - R10
+     - Second-buffer followers of 150 um2 give about 1.2 mV column offset sigma against 1.5 mV.
+     - medium
+     - Followers and sinks of 300 um2 or more each.
+     - offset with 30 samples.
+     - STATUS_R10
+   * - R11
+     - The gate-line load was understated at 200 pF.
+     - medium
+     - Gate-line load taken from the pixel's operating point.
+     - loop_ac and startup use that load.
+     - STATUS_R11
+   * - R12
+     - Clocked sweeps at 1 pA would take hours at 10 MHz.
+     - medium
+     - pdbias, cg and linearity run without the clock, a CPU budget for each bench.
+     - CI time of the whole sign-off run.
+     - STATUS_R12
+   * - R13
+     - The pixel's own common-gate channel noise, counted as read noise, gives 23 to 26 e-.
+     - high
+     - Not a read-noise term, because with the photocurrent's shot noise it is the photon shot noise of the signal. The replica's sources carry full shot noise.
+     - noise prints each term apart, the replica's noise against 2qI, and the PD-node term with its reason.
+     - STATUS_R13
+   * - R14
+     - ngspice's default gmin leaks about 2 pA from the FD, so a dark pair reads about 55 mV.
+     - high
+     - gmin = 1e-15 in the configuration's spice options.
+     - frame prints the dark FD's droop a frame.
+     - STATUS_R14
+   * - R15
+     - A PMOS select with its well on VDDA costs linearity at the bottom of the swing.
+     - high
+     - PMOS select with its well on COL, the unselected pixels' junctions simulated on COL.
+     - linearity at ss_cold, frame with the junction devices on COL.
+     - STATUS_R15
+   * - R16
+     - The skew corners, not ss and ff, are the single-device extremes for 5 V devices.
+     - high
+     - VCONT range 0.21 to 0.51 V, the OTA floor at most 0.15 V at 70 C.
+     - Crossing runs of pdbias and loop_ac at sf, 70 C, 3.6 V and fs, 0 C, 3.0 V.
+     - STATUS_R16
+   * - R17
+     - Lag into and out of darkness lasts 5 to 9 frames.
+     - low
+     - A property of the technique at a fixed replica current, kept visible in the model and the datasheet.
+     - The model's lag record, and a recorded transistor run of each step.
+     - STATUS_R17
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - The VRST net reaches the reset drains of the whole array (65 pF or more), so a 150 kOhm divider is still about 7.7 mV low at RST release after a bright row.
+     - high
+     - STATUS_S1_FIX
+     - STATUS_S1_TEST
+     - STATUS_S1
+   * - S2
+     - OUTS and OUTR held only on capacitors are corrupted by a next stage that connects precharged sampling capacitors during the hold.
+     - high
+     - XFER stays closed from after SHR until just before the next SHS, and VALID strobes the next stage inside that driven window.
+     - STATUS_S2_TEST
+     - STATUS_S2
