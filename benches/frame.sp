@@ -24,12 +24,12 @@ xsample_rp outr strobe_b adc_r vdda sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 
 cadc_s adc_s 0 0.5p
 cadc_r adc_r 0 0.5p
 
-.save v(vdda) v(vddd) v(valid) v(adc_s) v(adc_r) v(outs) v(outr) v(fd0) v(fd1) v(vrst) v(rst0) v(rst1) v(rst2) v(rst3)
+.save v(vdda) v(vddd) v(valid) v(adc_s) v(adc_r) v(outs) v(outr) v(fd0) v(fd1) v(fd2) v(fd3) v(vrst) v(rst0) v(rst1) v(rst2) v(rst3)
 + v(shs) v(shr) v(vcont) v(pdrep) v(pd0) v(pd1)
 
 .control
 tran 50n 244u
-* Decided by the bench with no way to fail quietly: each measure starts at -1 and is checked.
+* Every measure starts at -1 and is checked, because a failed measure keeps its old value.
 let threshold = v(vddd)[0] / 2
 let mid = v(vdda)[0] / 2
 let q = 1.602177e-19
@@ -60,10 +60,24 @@ foreach frame 1 2
     meas tran vr find v(adc_r) at=$&t_valid
     meas tran vs find v(adc_s) at=$&t_valid
     let pair = vr - vs
+    let prior = slot - 3
+    let t_shr = -1
+    let fd_reset = -1
+    let fd_signal = -1
+    meas tran t_shr when v(shr)=$&mid fall=$&prior
+    meas tran fd_reset find v(fd$row) at=$&t_shr
+    meas tran fd_signal find v(fd$row) at=$&t_shs
+    if t_shr <= 0 | fd_reset < 0 | fd_signal < 0
+      echo "error: frame $frame row $row: FD not found"
+      let bad = 1
+    end
+    echo "fd_after_reset_f{$frame}_r{$row}_v = $&fd_reset"
     let electrons = ipd[$row] * (t_shs - t_rst) / q
     let pairmv = 1000*pair
     echo "pair_f{$frame}_r{$row}_mv = $&pairmv"
     if ipd[$row] = 0
+      let droop = 1000*(fd_reset - fd_signal)
+      echo "fd_dark_droop_f{$frame}_r{$row}_mv = $&droop"
       if abs(pair) > 0.010
         let ok[$row] = 0
       end
