@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl frame sim check test clean
+.PHONY: all netlists rtl frame sim crossings check test clean
 
 all: netlists rtl
 
@@ -39,6 +39,14 @@ frame: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# CROSSINGS OUTSIDE CI
+CROSSING_BENCHES := loop_ac pdbias ls cg offset
+
+crossings: all
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --samples 0 --out build/signoff/crossings.$$bench || exit 1; \
+	done
 
 # WHOLE CHECK
 check: all test

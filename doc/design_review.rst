@@ -8,6 +8,9 @@ the fix taken into the plan, the test or run that covers it, and where it stands
 Severity is high where a locked row or the main function fails, medium where a budget
 fails with margin left on the row, and low where only a datasheet figure moves.
 
+The figures in the status column come from schematic runs of the named benches with
+``signoff sim`` at tt, ss_cold and ff_hot on this landing. CI's ``signoff run`` repeats them.
+
 First review
 ------------
 
@@ -26,103 +29,103 @@ First review
      - high
      - Long, narrow common gate and an OTA output range down to 0.15 V with 50 mV margin.
      - pdbias at 70 C prints VCONT and the floor margin.
-     - STATUS_R1
+     - Open. pd_bias is met at 0 and 70 C at every corner and crossing (at most 50.4 mV, at sf, 70 C, 3.6 V), but the OTA's gain at the low VCONT is 35 dB at ff_hot and its floor, estimated as the folding node plus 3 kT/q, lies above VCONT there. Listed as ota-gain and ota-floor.
    * - R2
      - IREP fed into PDREP has no way out, so PDREP climbs and VCONT pins at its floor.
      - high
      - IREP is drawn from PDREP to GND, like a photocurrent.
      - startup and pdbias print PDREP after settling.
-     - STATUS_R2
+     - Closed. IREP is drawn from PDREP to GND in every bench, and PDREP settles within 0.2 mV of 0 V at tt (loop_ac).
    * - R3
      - The loop's unity-gain window contradicts itself between phase margin and settling, and a weak-inversion tail slews the gate line far too slowly.
      - high
      - f_u 80 to 140 Hz from a constant-gm bias, PDREP at most 45 fF, folding branches at 10x, and a slew boost above 50 mV of error.
      - loop_ac (boost off) and startup (boost on) at every corner.
-     - STATUS_R3
+     - Closed on the schematic. f_u 97 to 109 Hz and phase margin 83 deg at the three corners, settle_ms 11.4 to 13.8 ms.
    * - R4
      - A 1 ms bias start-up cannot be met on a 5 ms supply ramp.
      - medium
      - bias_start_ms is timed on the 10 us and 0.5 ms ramps, and the 5 ms ramp prints its own start time and judges settle_ms.
      - startup.
-     - STATUS_R4
+     - Closed. bias_start_ms 0.56, 0.66 and 0.60 ms at tt, ss_cold and ff_hot. The 5 ms ramp prints its own start time (4.4 ms at tt).
    * - R5
      - A 7 uW divider leaves VRST 4 to 30 mV low at RST release after a bright row, so rows band when the light changes.
      - high
      - Divider Thevenin resistance of 150 kOhm at most, no large decoupling, 4 us reset. Extended by S1 below.
      - cg prints the VRST residual, frame reads a dark pixel after the other columns' reset charge changes.
-     - STATUS_R5
+     - Closed with S1. VRST residual 0.06 mV at tt and 0.14 mV at ss_cold (cg).
    * - R6
      - The reset pedestal lands the FD near 1.04 V, so it ends below the common gate's saturation at ss_cold.
      - medium
      - VRST = 0.44 VDDA so that the FD lands at 1.30 V at tt.
      - linearity at ss_cold, frame prints the FD after reset.
-     - STATUS_R6
+     - Open. The FD lands at 1.37 V at tt (frame) because VRST follows VDDA less a threshold. linearity at ss_cold is 0.70%. Listed as fd-reset-level.
    * - R7
      - The first frames after reset integrate for the wrong times while the loop still slews.
      - high
      - All RST asserted in reset, one flush frame, VALID low until a settle count expires, the frame bench judges the second frame.
      - sequencer testbench, frame.
-     - STATUS_R7
+     - Closed. The sequencer testbench gives no failure and no unknown output after reset, the controls bench checks the reset state at the operating point and no VALID in the flush frame, and frame judges the second frame.
    * - R8
      - A photocurrent step leaves charge on the photodiode for several frames (image lag).
      - medium
      - Benches hold photocurrents constant and make exposures by integration time. The model carries the lag term.
      - cg and linearity use integration time. The lag record comes with the model.
-     - STATUS_R8
+     - Closed for the benches. The model and its lag term are not built yet (pending).
    * - R9
      - A level shifter sized at ss_cold sticks at fs, 0 C, 3.6 V with 1.62 V, and the slowest PMOS at sf, 0 C, 3.0 V eats the column headroom.
      - high
      - Level shifters sized for fs, 0 C, 3.6 V and 1.62 V, headroom checked at sf, 0 C, 3.0 V.
      - Crossing runs of the ls bench and the column headroom.
-     - STATUS_R9
+     - Closed for the shortest benches. The ls bench at fs, 0 C, 3.6 V with 1.62 V gives 3.2 ns, and at sf, 0 C, 3.0 V the column keeps 39 mV of headroom at reset (make crossings, recorded in doc/crossings.md). The longer benches at the crossings are listed as crossings.
    * - R10
      - Second-buffer followers of 150 um2 give about 1.2 mV column offset sigma against 1.5 mV.
      - medium
      - Followers and sinks of 300 um2 or more each.
      - offset with 30 samples.
-     - STATUS_R10
+     - Closed on the schematic. Followers 300 um2 and sinks 324 um2. Offset sigma 0.70 mV at tt over 30 samples.
    * - R11
      - The gate-line load was understated at 200 pF.
      - medium
      - Gate-line load taken from the pixel's operating point.
      - loop_ac and startup use that load.
-     - STATUS_R11
+     - Closed. The pixel common gate measures 5.2 to 5.6 fF, so the gate line is 407 to 430 pF, which loop_ac and noise take from the operating point. startup uses 419 pF.
    * - R12
      - Clocked sweeps at 1 pA would take hours at 10 MHz.
      - medium
      - pdbias, cg and linearity run without the clock, a CPU budget for each bench.
      - CI time of the whole sign-off run.
-     - STATUS_R12
+     - Recorded. The CI time of the whole sign-off run is in the README.
    * - R13
      - The pixel's own common-gate channel noise, counted as read noise, gives 23 to 26 e-.
      - high
      - Not a read-noise term, because with the photocurrent's shot noise it is the photon shot noise of the signal. The replica's sources carry full shot noise.
      - noise prints each term apart, the replica's noise against 2qI, and the PD-node term with its reason.
-     - STATUS_R13
+     - Closed. noise prints each term apart at 1, 4.5 and 20 pA, the replica common gate reads 0.14 to 0.18 of 2qI, explicit sources add the missing shot noise, and the PD-node term (28 to 33 e-) is printed apart.
    * - R14
      - ngspice's default gmin leaks about 2 pA from the FD, so a dark pair reads about 55 mV.
      - high
      - gmin = 1e-15 in the configuration's spice options.
      - frame prints the dark FD's droop a frame.
-     - STATUS_R14
+     - Closed. gmin = 1e-15 for every bench. frame prints the dark FD moving 0.16 mV a frame at tt.
    * - R15
      - A PMOS select with its well on VDDA costs linearity at the bottom of the swing.
      - high
      - PMOS select with its well on COL, the unselected pixels' junctions simulated on COL.
      - linearity at ss_cold, frame with the junction devices on COL.
-     - STATUS_R15
+     - Closed on the schematic. Select with its well on COL, the 252 unselected pixels as devices on COL, frame reads a lit row after a dark one, linearity at ss_cold 0.70% (0.39% from the readout against its 0.3% share).
    * - R16
      - The skew corners, not ss and ff, are the single-device extremes for 5 V devices.
      - high
      - VCONT range 0.21 to 0.51 V, the OTA floor at most 0.15 V at 70 C.
      - Crossing runs of pdbias and loop_ac at sf, 70 C, 3.6 V and fs, 0 C, 3.0 V.
-     - STATUS_R16
+     - Closed for pdbias and loop_ac. VCONT spans 0.214 V at sf, 70 C, 3.6 V to 0.508 V at fs, 0 C, 3.0 V, and pd_bias holds within 50.4 mV (doc/crossings.md). f_u falls to 69 Hz at sf, 0 C, 3.0 V, listed as crossings.
    * - R17
      - Lag into and out of darkness lasts 5 to 9 frames.
      - low
      - A property of the technique at a fixed replica current, kept visible in the model and the datasheet.
      - The model's lag record, and a recorded transistor run of each step.
-     - STATUS_R17
+     - Open. Comes with the model. Listed as lag-records.
 
 Second review
 -------------
@@ -140,12 +143,12 @@ Second review
    * - S1
      - The VRST net reaches the reset drains of the whole array (65 pF or more), so a 150 kOhm divider is still about 7.7 mV low at RST release after a bright row.
      - high
-     - STATUS_S1_FIX
-     - STATUS_S1_TEST
-     - STATUS_S1
+     - rst_ref buffers the divider with an NMOS follower of 3.5 uA into a poly sink, loaded by the whole array VRST net (65,536 reset drains and 65.5 pF of wire).
+     - cg prints the VRST residual after a full row's reset charge. frame reads a dark pixel in a frame whose other columns change from dark to 1.0 V.
+     - Closed on the schematic. VRST residual 0.06 mV at tt. The dark pixel reads 0.28 mV in the changed frame at tt.
    * - S2
      - OUTS and OUTR held only on capacitors are corrupted by a next stage that connects precharged sampling capacitors during the hold.
      - high
      - XFER stays closed from after SHR until just before the next SHS, and VALID strobes the next stage inside that driven window.
-     - STATUS_S2_TEST
-     - STATUS_S2
+     - frame samples OUTS and OUTR onto 0.5 pF capacitors through switches closed by VALID, which otherwise hold the previous row's pair.
+     - Closed on the schematic. A dark row read after a row of 8,500 e- reads 0.3 mV at tt.

@@ -88,14 +88,14 @@ C {devices/lab_pin.sym} 740 -10 0 0 {name=l25 sig_type=std_logic lab=FR}
 C {devices/lab_pin.sym} 740 -40 0 0 {name=l26 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 480 0 0 {name=M4
 L=20
-W=50
+W=25
 nf=1
 mult=1
-ad=14.5
-as=14.5
-pd=100.58
-ps=100.58
-nrd=0.006 nrs=0.006
+ad=7.25
+as=7.25
+pd=50.58
+ps=50.58
+nrd=0.012 nrs=0.012
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -104,17 +104,17 @@ C {devices/lab_pin.sym} 540 450 0 0 {name=l27 sig_type=std_logic lab=FL}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l28 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 540 510 0 0 {name=l29 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 540 480 0 0 {name=l30 sig_type=std_logic lab=GND}
-T {folding sinks 5x the reference, 10x an input; large area because their offset is gained by the folding ratio} 460 410 0 0 0.2 0.2 {}
+T {folding sinks 2.5x the reference, above the boosted tail so a fold never starves; a smaller sink current raises the output resistance} 460 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 480 0 0 {name=M5
 L=20
-W=50
+W=25
 nf=1
 mult=1
-ad=14.5
-as=14.5
-pd=100.58
-ps=100.58
-nrd=0.006 nrs=0.006
+ad=7.25
+as=7.25
+pd=50.58
+ps=50.58
+nrd=0.012 nrs=0.012
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 140 450 0 0 {name=l63 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 100 480 0 0 {name=l64 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 140 510 0 0 {name=l65 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 140 480 0 0 {name=l66 sig_type=std_logic lab=GND}
-T {sink reference diode, 1/5 of a sink} 60 410 0 0 0.2 0.2 {}
+T {sink reference diode, 1/2.5 of a sink} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -40 0 0 {name=M14
 L=8
 W=2
@@ -314,7 +314,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -300 0 0 {name=M16
 L=8
 W=2
 nf=1
-mult=4
+mult=1
 ad=0.58
 as=0.58
 pd=4.58
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 1340 -330 0 0 {name=l75 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1300 -300 0 0 {name=l76 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1340 -270 0 0 {name=l77 sig_type=std_logic lab=BB}
 C {devices/lab_pin.sym} 1340 -300 0 0 {name=l78 sig_type=std_logic lab=VDDA}
-T {slew boost: four tails} 1260 -370 0 0 0.2 0.2 {}
+T {slew boost: one tail, so the boosted tail stays under a folding sink} 1260 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -40 0 0 {name=M17
 L=1
 W=2

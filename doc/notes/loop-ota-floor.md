@@ -6,4 +6,27 @@ The DC gain is short as well. An open-loop sweep of the OTA alone (input swept t
 
 At ss_cold the settled PDREP was -3.3 mV, and -6.9 mV once the tail current was corrected (see the OTA tail current note). The top mirror and its cascode diodes (W 2 um and W 4 um) took 2.74 V of the 3.0 V supply and left the left cascode's drain at 0.26 V, in triode, so the two folding branches no longer matched. The top mirror is now W 8 um, L 20 um and its cascodes W 8 um, L 2 um. The left cascode's drain sits at 0.35 V and the settled PDREP is -1.85 mV at ss_cold (loop_ac), 0.37 mV at tt and 1.63 mV at ff_hot. At ss_cold and 70 C pdbias still prints 4.6 mV.
 
-The fixes still to be made are a folding-node bias taken from a replica of a sink (a low-voltage cascode bias), a lower folding ratio or a gain-boosted output cascode for the gain at 0.25 V, and a measured floor in place of the 3 kT/q rule.
+## Why the gain falls at a low output
+
+At ff_hot the operating points at VCONT 0.256 V show the output cascode at 0.121 V and the sink under it at 0.135 V. Both sit near 4 kT/q, where a subthreshold device's drain conductance is still set by exp(-VDS/UT). In that regime the output resistance of the NMOS side is about UT/(n I_sink) times exp(VOUT/UT), whatever the split between the sink and the cascode, so a wide-swing cascode bias alone cannot raise it. The gain is then roughly (I_input/I_sink) exp(VOUT/UT)/n², with n near 2 for the g5v0d10v5 devices. With the sinks at 5 times the reference this is about 44 dB at ff_hot even with ideal devices, and the simulated drain conductances are about twice the exponential term, which gives the 30 dB seen. The fixes left are a lower sink current, which the boosted tail limits, and a gain-boosted output cascode.
+
+## Attempts
+
+1. Folding sinks from W 50 um to W 25 um (2.5 times the reference, 100 nA) and the slew-boost tails from four to one, so the boosted tail (80 nA) stays below a sink. Sinks of W 7.5 to 20 um with four boost tails gave more gain at ss_cold (up to 56 dB) but the loop's operating point at tt landed in a second state with PDREP at 108 mV, and a sink under the boosted tail is a starvation hazard, so they were not kept. Kept: the figures are in the table below.
+2. Cascode bias diode at L 4 um and L 16 um in place of L 8 um, with the old sinks. The loop gain moved by -4 to +3 dB and fell at ff_hot in both cases, which fits the argument above. Not kept.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop_gain_dc_db, before | 49.5 | 33.6 | 30.3 |
+| loop_gain_dc_db, attempt 1 | 57.8 | 40.0 | 35.0 |
+| ugf_hz / pm_deg, attempt 1 | 101.9 / 82.7 | 96.7 / 83.2 | 109.4 / 83.4 |
+| settle_ms, before / attempt 1 | 10.7 / 12.8 | 11.0 / 13.8 | 10.5 / 11.4 |
+| bias_start_ms, attempt 1 | 0.56 | 0.66 | 0.60 |
+| pdrep_mv at 70 C, before / attempt 1 | 0.97 / 0.42 | 4.64 / 3.23 | 1.63 / 0.72 |
+| ota_floor_margin_mv at 70 C, before / attempt 1 | 52.8 / 19.1 | 78.2 / 42.7 | 32.1 / -1.1 |
+| read_noise_e, worst of 0 and 70 C, attempt 1 | 12.9 | 13.9 | 11.9 |
+
+The pdbias runs with 20 mismatch samples at tt now give pd_bias_mv from -54.1 to 59.5 mV (61.5 mV before), and PDREP up to 9.9 mV. The floor that pdbias prints is still the folding node plus 3 kT/q. With less current in the output cascode its gate-source voltage is smaller and the folding nodes sit about 30 mV higher, so this figure got worse while the gain at the operating VCONT got better. It does not measure gain, and a floor taken from an open-loop gain sweep has not been put into pdbias yet. An open-loop sweep of the OTA runs slowly in the HSPICE-compatible mode that sign-off uses.
+
+The gain is still short of 60 dB at every corner, the floor of 0.15 V is not met by any measure, and PDREP at ss process and 70 C is 3.2 mV against 2 mV. A gain-boosted output cascode, or a loop whose OTA output sits above VCONT with a level shift, is what remains.
+

@@ -10,6 +10,8 @@ With IREP held at 5 pA from t = 0, the operating point at VDDA = 0 V already has
 
 The startup bench now ramps each loop's IREP with its supply, and its gear and 1 pS gmin overrides are gone, so it runs with the configuration's gmin of 1e-15 like every other bench. This is a change of stimulus, not of the circuit: a real replica current that is already flowing before VDDA rises would still leave the nodes above below ground, and no device that could hold them is able to conduct at that supply.
 
+The table below is from the schematic runs that closed this failure, before the VBN line feed was strengthened and the OTA sinks were halved. The current figures are in the README.
+
 | corner | bias_start_ms | settle_ms | settle, 10 us / 0.5 ms / 5 ms ramp (ms) | PDREP final (mV) |
 |---|---|---|---|---|
 | tt | 0.227 | 11.39 | 6.41 / 7.78 / 11.39 | 0.37 |
