@@ -8,8 +8,9 @@ the fix taken into the plan, the test or run that covers it, and where it stands
 Severity is high where a locked row or the main function fails, medium where a budget
 fails with margin left on the row, and low where only a datasheet figure moves.
 
-The figures in the status column come from schematic runs of the named benches with
-``signoff sim`` at tt, ss_cold and ff_hot on this landing. CI's ``signoff run`` repeats them.
+The figures in the status column come from schematic runs of the named benches at tt,
+ss_cold and ff_hot: the sign-off run of commit b74156b (``make check`` on a clean clone), and
+for the crossings the run recorded in doc/crossings.md.
 
 First review
 ------------
@@ -83,7 +84,7 @@ First review
      - medium
      - Followers and sinks of 300 um2 or more each.
      - offset with 30 samples.
-     - Closed on the schematic. Followers 300 um2 and sinks 324 um2. Offset sigma 0.70 mV at tt over 30 samples.
+     - Closed on the schematic. Followers 300 um2 and sinks 324 um2. Offset sigma 0.69 mV at tt over 30 samples.
    * - R11
      - The gate-line load was understated at 200 pF.
      - medium
@@ -107,7 +108,7 @@ First review
      - high
      - gmin = 1e-15 in the configuration's spice options.
      - frame prints the dark FD's droop a frame.
-     - Closed. gmin = 1e-15 for every bench. frame prints the dark FD moving 0.16 mV a frame at tt.
+     - Closed. gmin = 1e-15 for every bench. frame prints the dark FD moving 0.16 mV a frame at tt and 1.8 mV at ff_hot, where junction leakage at 70 C dominates.
    * - R15
      - A PMOS select with its well on VDDA costs linearity at the bottom of the swing.
      - high
