@@ -42,7 +42,7 @@ First review
      - high
      - f_u 80 to 140 Hz from a constant-gm bias, PDREP at most 45 fF, folding branches at 10x, and a slew boost above 50 mV of error.
      - loop_ac (boost off) and startup (boost on) at every corner.
-     - Closed on the schematic. f_u 97 to 109 Hz and phase margin 83 deg at the three corners, settle_ms 11.4 to 13.8 ms.
+     - Closed on the schematic. f_u 97 to 109 Hz and phase margin 83 deg at the three corners, settle_ms 11.4 to 13.8 ms. The folding branches run at five times an input device's current, not ten, since the sinks were halved for gain (listed as ota-folding-ratio).
    * - R4
      - A 1 ms bias start-up cannot be met on a 5 ms supply ramp.
      - medium
