@@ -1,21 +1,23 @@
 conversion gain of the column chain at two exposures
+.include $ROOT/spice/loop.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/array_loads.spice
 .include $ROOT/spice/controls.spice
 .include $ROOT/benches/photodiode.spice
 .csparam vdd={vdd}
 
-* SUPPLIES AND BIAS LINES
-* The OTA's reference diode loads the bias block's IB output.
+* SUPPLIES
 vddcol VDDA 0 {vdd}
 vddref VDDA_REF 0 {vdd}
 vddbias VDDA_BIAS 0 {vdd}
 vddls VDDA_LS 0 {vdd}
-xbias VBP VBN IB VDDA_BIAS 0 bias
+
+* LOOP, GATE LINE AND BIAS LINES
+* The column hangs at the far end of the gate line, as in the IP.
+xloop PDREP VCONT_NEAR VBP VBN VDDA_BIAS 0 loop
+xgate_line VCONT_NEAR VCONT 0 gate_line
 xbias_lines VBP VBN VDDA_BIAS 0 bias_lines
-xib IB IB VDDA_BIAS VDDA_BIAS sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-vcont_drive VCONT_drive 0 0.35
-rcont VCONT_drive VCONT 100k
+irep PDREP 0 5p
 
 * DEVICE UNDER TEST
 xcolumn PD0 PD1 PD2 PD3 FD0 FD1 FD2 FD3 VCONT RST0 RST1 RST2 RST3 SEL_B0 SEL_B1 SEL_B2 SEL_B3
@@ -78,6 +80,9 @@ xrow2 VRST RST2 FD_ROW2 0 vrst_row
 xrow3 VRST RST3 FD_ROW3 0 vrst_row
 
 .save v(OUTS) v(OUTR) v(FD0) v(FD1) v(VRST) v(xcolumn.COL) v(VBP) v(VBN) i(vddcol) i(vddref)
++ v(VCONT) v(PD0) v(PD1) v(PDREP)
+* The bias block's VBP diode has the load unit's geometry and current density, so its V_DSAT is the load's.
+.save @m.xloop.xbias.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 
 .control
 tran 10n 450u
@@ -91,6 +96,15 @@ meas tran fd1_sig find v(FD1) at=432.4u
 meas tran fd1_rst find v(FD1) at=438.4u
 meas tran d1 find dout at=449.3u
 meas tran col_rst find v(xcolumn.COL) at=438.4u
+meas tran load_vdsat find @m.xloop.xbias.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] at=438.4u
+
+* LOOP AND PHOTODIODES
+meas tran vcont find v(VCONT) at=432.4u
+meas tran pdrep find v(PDREP) at=432.4u
+meas tran pd0_max max v(PD0) from=20u to=92.4u
+meas tran pd0_min min v(PD0) from=20u to=92.4u
+meas tran pd1_max max v(PD1) from=20u to=432.4u
+meas tran pd1_min min v(PD1) from=20u to=432.4u
 
 * VRST AFTER A ROW RESET
 meas tran vrst_before find v(VRST) at=432.9u
@@ -115,7 +129,7 @@ let gain = (d1 - d0)/(swing1 - swing0)
 let cfd = 1e15*1.602177e-19*(n1 - n0)/(swing1 - swing0)
 let residual = 1000*(vrst_before - vrst_release)
 let droop = 1000*(vrst_before - vrst_low)
-let headroom = 1000*(vdd - 0.35 - col_rst)
+let headroom = 1000*(vdd - col_rst - abs(load_vdsat))
 let pcol = -1e6*vdd*icol
 let pref = -1e6*vdd*iref
 if (swing1 - swing0) < 0.1
@@ -141,6 +155,19 @@ echo "fd_swing_2000e_v = $&swing0"
 echo "fd_swing_10000e_v = $&swing1"
 echo "col_reset_v = $&col_rst"
 echo "col_headroom_mv = $&headroom"
+let vdsat_mv = 1000*abs(load_vdsat)
+echo "col_load_vdsat_mv = $&vdsat_mv"
+let pd_high = max(pd0_max, pd1_max)
+let pd_low = min(pd0_min, pd1_min)
+if abs(pd_high) >= abs(pd_low)
+  let pd_worst = 1000*pd_high
+else
+  let pd_worst = 1000*pd_low
+end
+let pdrep_mv = 1000*pdrep
+echo "vcont_v = $&vcont"
+echo "pdrep_mv = $&pdrep_mv"
+echo "pd_exposure_mv = $&pd_worst"
 let vbp_drop = vdd - vbp
 echo "vbp_gate_drive_v = $&vbp_drop"
 echo "vbn_v = $&vbn"

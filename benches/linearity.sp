@@ -1,21 +1,23 @@
 linearity of the column chain over eight exposures
+.include $ROOT/spice/loop.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/array_loads.spice
 .include $ROOT/spice/controls.spice
 .include $ROOT/benches/photodiode.spice
 .csparam vdd={vdd}
 
-* SUPPLIES AND BIAS LINES
-* The OTA's reference diode loads the bias block's IB output.
+* SUPPLIES
 vddcol VDDA 0 {vdd}
 vddref VDDA_REF 0 {vdd}
 vddbias VDDA_BIAS 0 {vdd}
 vddls VDDA_LS 0 {vdd}
-xbias VBP VBN IB VDDA_BIAS 0 bias
+
+* LOOP, GATE LINE AND BIAS LINES
+* The column hangs at the far end of the gate line, as in the IP.
+xloop PDREP VCONT_NEAR VBP VBN VDDA_BIAS 0 loop
+xgate_line VCONT_NEAR VCONT 0 gate_line
 xbias_lines VBP VBN VDDA_BIAS 0 bias_lines
-xib IB IB VDDA_BIAS VDDA_BIAS sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-vcont_drive VCONT_drive 0 0.35
-rcont VCONT_drive VCONT 100k
+irep PDREP 0 5p
 
 * DEVICE UNDER TEST
 xcolumn PD0 PD1 PD2 PD3 FD0 FD1 FD2 FD3 VCONT RST0 RST1 RST2 RST3 SEL_B0 SEL_B1 SEL_B2 SEL_B3
@@ -80,7 +82,7 @@ irow2 FD_ROW2 0 pwl(0 0 113u 0 113.01u 76.5n 123u 76.5n 123.01u 0 233u 0 233.01u
 xrow3 VRST RST3 FD_ROW3 0 vrst_row
 irow3 FD_ROW3 0 pwl(0 0 193u 0 193.01u 76.5n 203u 76.5n 203.01u 0 273u 0 273.01u 76.5n 283u 76.5n 283.01u 0)
 
-.save v(OUTS) v(OUTR) v(FD0) v(FD1) v(FD2) v(FD3)
+.save v(OUTS) v(OUTR) v(FD0) v(FD1) v(FD2) v(FD3) v(VCONT) v(PD0) v(PD1) v(PD2) v(PD3)
 
 .control
 tran 10n 305u
@@ -111,6 +113,11 @@ meas tran out6 find dout at=264.8u
 meas tran sig4 find v(FD3) at=287.9u
 meas tran rst4 find v(FD3) at=213.9u
 meas tran out4 find dout at=304.8u
+
+* LOOP AND PHOTODIODES
+meas tran vcont find v(VCONT) at=300u
+let pd_high = max(max(vecmax(v(PD0)), vecmax(v(PD1))), max(vecmax(v(PD2)), vecmax(v(PD3))))
+let pd_low = min(min(vecmin(v(PD0)), vecmin(v(PD1))), min(vecmin(v(PD2)), vecmin(v(PD3))))
 
 * BEST-FIT LINE
 let electrons = vector(8)
@@ -174,5 +181,12 @@ echo "slope_uv_per_e = $&slope_uv"
 echo "fd_top_v = $&top"
 echo "fd_bottom_v = $&bottom"
 echo "fd_span_v = $&span"
+if abs(pd_high) >= abs(pd_low)
+  let pd_worst = 1000*pd_high
+else
+  let pd_worst = 1000*pd_low
+end
+echo "vcont_v = $&vcont"
+echo "pd_exposure_mv = $&pd_worst"
 .endc
 .end

@@ -1,21 +1,23 @@
 column offset after double sampling, one dark read
+.include $ROOT/spice/loop.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/array_loads.spice
 .include $ROOT/spice/controls.spice
 .include $ROOT/benches/photodiode.spice
 .csparam vdd={vdd}
 
-* SUPPLIES AND BIAS LINES
-* The OTA's reference diode loads the bias block's IB output.
+* SUPPLIES
 vddcol VDDA 0 {vdd}
 vddref VDDA_REF 0 {vdd}
 vddbias VDDA_BIAS 0 {vdd}
 vddls VDDA_LS 0 {vdd}
-xbias VBP VBN IB VDDA_BIAS 0 bias
+
+* LOOP, GATE LINE AND BIAS LINES
+* The column hangs at the far end of the gate line, as in the IP.
+xloop PDREP VCONT_NEAR VBP VBN VDDA_BIAS 0 loop
+xgate_line VCONT_NEAR VCONT 0 gate_line
 xbias_lines VBP VBN VDDA_BIAS 0 bias_lines
-xib IB IB VDDA_BIAS VDDA_BIAS sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-vcont_drive VCONT_drive 0 0.35
-rcont VCONT_drive VCONT 100k
+irep PDREP 0 5p
 
 * DEVICE UNDER TEST
 xcolumn PD0 PD1 PD2 PD3 FD0 FD1 FD2 FD3 VCONT RST0 RST1 RST2 RST3 SEL_B0 SEL_B1 SEL_B2 SEL_B3
@@ -76,7 +78,7 @@ xrow1 VRST RST1 FD_ROW1 0 vrst_row
 xrow2 VRST RST2 FD_ROW2 0 vrst_row
 xrow3 VRST RST3 FD_ROW3 0 vrst_row
 
-.save v(OUTS) v(OUTR) v(xcolumn.CS1) v(xcolumn.CR1) v(FD0)
+.save v(OUTS) v(OUTR) v(xcolumn.CS1) v(xcolumn.CR1) v(FD0) v(VCONT) v(PD1)
 
 .control
 tran 10n 45u
@@ -86,6 +88,8 @@ meas tran first_r find v(xcolumn.CR1) at=34.3u
 meas tran first_s find v(xcolumn.CS1) at=34.3u
 meas tran fd_sig find v(FD0) at=27.9u
 meas tran fd_rst find v(FD0) at=33.9u
+meas tran vcont find v(VCONT) at=27.9u
+meas tran pd_lit find v(PD1) at=27.9u
 let offset = 1000*(pair - pair_s)
 let sampled = 1000*(first_r - first_s)
 let second = offset - sampled
@@ -94,5 +98,8 @@ echo "offset_mv = $&offset"
 echo "dds_offset_mv = $&sampled"
 echo "buf2_offset_mv = $&second"
 echo "fd_step_mv = $&fd_step"
+let pd_lit_mv = 1000*pd_lit
+echo "vcont_v = $&vcont"
+echo "pd_4pa_mv = $&pd_lit_mv"
 .endc
 .end

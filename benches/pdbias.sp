@@ -1,5 +1,7 @@
 pdbias: photodiode bias of pixels on the common-gate loop while their FD falls 1.0 V
 .include $ROOT/spice/loop.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/array_loads.spice
 .include $ROOT/benches/photodiode.spice
 
 * LOOP AND GATE LINE
@@ -8,8 +10,26 @@ xloop pdrep vcont vbp vbn vdda 0 loop
 xgl vcont far 0 gate_line
 irep pdrep 0 5p
 
+* RESET LEVEL OF THE FD
+* One pixel is reset in a read slot, its row selected and COL on a column load, through a level
+* shifter from VRST of rst_ref on the array's VRST net. Its FD after reset starts the sweep below.
+vddd_source vddd_pad 0 {vddd}
+rddd vddd_pad vddd 50
+vrst_in rst_in_drive 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
+rrst_in rst_in_drive rst_in 50
+xrst_shift rst_in rst_row rst_row_b vddd vdda 0 ls
+crst_line rst_row 0 1.5p
+vsel_row sel_row 0 0
+xpixr pdr fdr far rst_row sel_row vrst_ref col_row vdda 0 pixel
+xfd_metal fdr 0 fd_metal
+xpdr pdr 0 photodiode
+ipdr pdr 0 4.5p
+xload col_row vbp vdda col_load
+xreference vrst_ref vdda 0 rst_ref
+xvrst_net vrst_ref 0 vrst_net
+
 * PIXELS AT 1, 4.5 AND 20 PA
-* Reset held on, so each FD follows VRST from 1.3 V down to 0.3 V.
+* Reset held on, so each FD follows VRST down 1.0 V from the FD's own reset level.
 xpix1 pd1 fd1 far rst selb vrst col vdda 0 pixel
 xpix2 pd2 fd2 far rst selb vrst col vdda 0 pixel
 xpix3 pd3 fd3 far rst selb vrst col vdda 0 pixel
@@ -29,8 +49,23 @@ vcol col 0 1.5
 but ut 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
+save v(fdr) v(vrst_ref)
+tran 10n 5u
+let fd_reset = -1
+meas tran fd_reset find v(fdr) at=4u
+if fd_reset <= 0
+  echo "error: no FD reset level"
+  quit 1
+end
+let fd_low = fd_reset - 1.0
+echo "fd_reset_v = $&fd_reset"
+set fd_top = $&fd_reset
+set fd_bottom = $&fd_low
+destroy all
+* Without a reset the sweep starts from the transient's last state and lands on a wrong loop point.
+reset
 save v(pd1) v(pd2) v(pd3) v(fd1) v(pdrep) v(vcont) v(xloop.xota.fr) v(ut)
-dc vrst 1.3 0.3 -0.05
+dc vrst $fd_top $fd_bottom -0.05
 let pdmax = max(max(vecmax(v(pd1)), vecmax(v(pd2))), vecmax(v(pd3)))
 let pdmin = min(min(vecmin(v(pd1)), vecmin(v(pd2))), vecmin(v(pd3)))
 if abs(pdmax) >= abs(pdmin)
@@ -38,7 +73,10 @@ if abs(pdmax) >= abs(pdmin)
 else
   let worst = 1000*pdmin
 end
-let n = length(v(vcont)) - 1
+let fd_start = v(fd1)[0]
+let fd_end = v(fd1)[length(v(fd1)) - 1]
+echo "fd_sweep_start_v = $&fd_start"
+echo "fd_sweep_end_v = $&fd_end"
 let vc = vecmin(v(vcont))
 let floor = vecmax(v(xloop.xota.fr) + 3*v(ut))
 let margin = 1000*(vc - floor)

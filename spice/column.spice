@@ -28,14 +28,19 @@ runsel_fd VRST FD_UNSEL 1G
 
 * WIRE ESTIMATES
 ccol_wire COL GND 200f  ; 256 pixel pitches of metal
-* The pixel's devices give C_FD about 0.7 fF. FD metal of 2.3 fF (wire and a drawn plate over the
-* pixel) brings it to about 3 fF, which keeps 10,000 e- inside the 1.0 V swing and the reset pedestal
-* near 0.18 V.
-cfd_metal0 FD0 GND 2.3f
-cfd_metal1 FD1 GND 2.3f
-cfd_metal2 FD2 GND 2.3f
-cfd_metal3 FD3 GND 2.3f
+xfd_metal0 FD0 GND fd_metal
+xfd_metal1 FD1 GND fd_metal
+xfd_metal2 FD2 GND fd_metal
+xfd_metal3 FD3 GND fd_metal
 ccs1_wire CS1 GND 10f
 ccr1_wire CR1 GND 10f
 
 .ends column
+
+* FD METAL
+* The pixel's devices give C_FD about 0.7 fF. FD metal of 2.3 fF (wire and a drawn plate over the
+* pixel) brings it to about 3 fF, which keeps 10,000 e- inside the 1.0 V swing and the reset pedestal
+* near 0.18 V. Benches that hold a pixel outside the column add it too.
+.subckt fd_metal FD GND
+cmetal FD GND 2.3f
+.ends fd_metal

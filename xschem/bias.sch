@@ -10,15 +10,15 @@ C {devices/iopin.sym} 40 -840 0 0 {name=p3 lab=IB}
 C {devices/iopin.sym} 40 -810 0 0 {name=p4 lab=VDDA}
 C {devices/iopin.sym} 40 -780 0 0 {name=p5 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 -300 0 0 {name=M1
-L=4
-W=2
+L=2
+W=8
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0.036 nrs=0.036
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -27,17 +27,17 @@ C {devices/lab_pin.sym} 140 -330 0 0 {name=l127 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 100 -300 0 0 {name=l128 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 140 -270 0 0 {name=l129 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 140 -300 0 0 {name=l130 sig_type=std_logic lab=VDDA}
-T {core PMOS, also the VBP line device: 0.5 uA at tt} 60 -370 0 0 0.2 0.2 {}
+T {core PMOS and the VBP line device, 0.5 uA at tt: W/L 4 keeps the column load near 0.08 V of V_DSAT} 60 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -300 0 0 {name=M2
-L=4
-W=2
+L=2
+W=8
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0.036 nrs=0.036
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -104,15 +104,15 @@ C {devices/lab_pin.sym} 340 510 0 0 {name=l147 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l148 sig_type=std_logic lab=GND}
 T {res_high_po, two 80 um segments: sets the core current and the OTA's gm as 1/R} 80 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -300 0 0 {name=M5
-L=4
-W=2
+L=2
+W=8
 nf=1
 mult=4
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0.036 nrs=0.036
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 540 -330 0 0 {name=l149 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 500 -300 0 0 {name=l150 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 540 -270 0 0 {name=l151 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=l152 sig_type=std_logic lab=VDDA}
-T {VBN line feed, four units, 2 uA: charges the 430 pF of the other columns' sink gates within the start-up time} 460 -370 0 0 0.2 0.2 {}
+T {VBN line feed, four core PMOS units, 2 uA: charges the 430 pF of the other columns' sink gates within the start-up time} 460 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 220 0 0 {name=M6
 L=4
 W=1
