@@ -69,10 +69,11 @@ dc vrst $fd_top $fd_bottom -0.05
 let pdmax = max(max(vecmax(v(pd1)), vecmax(v(pd2))), vecmax(v(pd3)))
 let pdmin = min(min(vecmin(v(pd1)), vecmin(v(pd2))), vecmin(v(pd3)))
 if abs(pdmax) >= abs(pdmin)
-  let worst = 1000*pdmax
+  let signed = 1000*pdmax
 else
-  let worst = 1000*pdmin
+  let signed = 1000*pdmin
 end
+let worst = abs(signed)
 let fd_start = v(fd1)[0]
 let fd_end = v(fd1)[length(v(fd1)) - 1]
 echo "fd_sweep_start_v = $&fd_start"
@@ -87,6 +88,7 @@ let p1 = 1000*v(pd1)[0]
 let p2 = 1000*v(pd2)[0]
 let p3 = 1000*v(pd3)[0]
 echo "pd_bias_mv = $&worst"
+echo "pd_bias_signed_mv = $&signed"
 echo "pd_1pa_mv = $&p1"
 echo "pd_4p5pa_mv = $&p2"
 echo "pd_20pa_mv = $&p3"

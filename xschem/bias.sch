@@ -141,25 +141,241 @@ C {devices/lab_pin.sym} 500 220 0 0 {name=l154 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l155 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 540 220 0 0 {name=l156 sig_type=std_logic lab=GND}
 T {VBN line device, four W 1 L 4 units, so each matches a column unit at 0.5 uA} 460 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 220 0 0 {name=M7
-L=20
-W=7
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 800 0 0 {name=M7_1
+L=2
+W=10
 nf=1
 mult=1
-ad=2.03
-as=2.03
-pd=14.58
-ps=14.58
-nrd=0.041 nrs=0.041
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 190 0 0 {name=l157 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 700 220 0 0 {name=l158 sig_type=std_logic lab=NG}
-C {devices/lab_pin.sym} 740 250 0 0 {name=l159 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 740 220 0 0 {name=l160 sig_type=std_logic lab=GND}
-T {OTA reference, 40 nA: wide like the core unit so its threshold tracks it at every corner; the length sets the 1:12.5 ratio} 660 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 740 770 0 0 {name=l200 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 700 800 0 0 {name=l201 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 740 830 0 0 {name=l202 sig_type=std_logic lab=IB1}
+C {devices/lab_pin.sym} 740 800 0 0 {name=l203 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 800 0 0 {name=M7_2
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 770 0 0 {name=l204 sig_type=std_logic lab=IB1}
+C {devices/lab_pin.sym} 860 800 0 0 {name=l205 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 900 830 0 0 {name=l206 sig_type=std_logic lab=IB2}
+C {devices/lab_pin.sym} 900 800 0 0 {name=l207 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 800 0 0 {name=M7_3
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 770 0 0 {name=l208 sig_type=std_logic lab=IB2}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l209 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1060 830 0 0 {name=l210 sig_type=std_logic lab=IB3}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l211 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=M7_4
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l212 sig_type=std_logic lab=IB3}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l213 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l214 sig_type=std_logic lab=IB4}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l215 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 800 0 0 {name=M7_5
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 770 0 0 {name=l216 sig_type=std_logic lab=IB4}
+C {devices/lab_pin.sym} 1340 800 0 0 {name=l217 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1380 830 0 0 {name=l218 sig_type=std_logic lab=IB5}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l219 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 800 0 0 {name=M7_6
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 770 0 0 {name=l220 sig_type=std_logic lab=IB5}
+C {devices/lab_pin.sym} 1500 800 0 0 {name=l221 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1540 830 0 0 {name=l222 sig_type=std_logic lab=IB6}
+C {devices/lab_pin.sym} 1540 800 0 0 {name=l223 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 800 0 0 {name=M7_7
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 770 0 0 {name=l224 sig_type=std_logic lab=IB6}
+C {devices/lab_pin.sym} 1660 800 0 0 {name=l225 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1700 830 0 0 {name=l226 sig_type=std_logic lab=IB7}
+C {devices/lab_pin.sym} 1700 800 0 0 {name=l227 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1840 800 0 0 {name=M7_8
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 770 0 0 {name=l228 sig_type=std_logic lab=IB7}
+C {devices/lab_pin.sym} 1820 800 0 0 {name=l229 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1860 830 0 0 {name=l230 sig_type=std_logic lab=IB8}
+C {devices/lab_pin.sym} 1860 800 0 0 {name=l231 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 800 0 0 {name=M7_9
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 770 0 0 {name=l232 sig_type=std_logic lab=IB8}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l233 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=l234 sig_type=std_logic lab=IB9}
+C {devices/lab_pin.sym} 2020 800 0 0 {name=l235 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 800 0 0 {name=M7_10
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2180 770 0 0 {name=l236 sig_type=std_logic lab=IB9}
+C {devices/lab_pin.sym} 2140 800 0 0 {name=l237 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 2180 830 0 0 {name=l238 sig_type=std_logic lab=IB10}
+C {devices/lab_pin.sym} 2180 800 0 0 {name=l239 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 800 0 0 {name=M7_11
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2340 770 0 0 {name=l240 sig_type=std_logic lab=IB10}
+C {devices/lab_pin.sym} 2300 800 0 0 {name=l241 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 2340 830 0 0 {name=l242 sig_type=std_logic lab=IB11}
+C {devices/lab_pin.sym} 2340 800 0 0 {name=l243 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 800 0 0 {name=M7_12
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2500 770 0 0 {name=l244 sig_type=std_logic lab=IB11}
+C {devices/lab_pin.sym} 2460 800 0 0 {name=l245 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 2500 830 0 0 {name=l246 sig_type=std_logic lab=IB12}
+C {devices/lab_pin.sym} 2500 800 0 0 {name=l247 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2640 800 0 0 {name=M7_13
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2660 770 0 0 {name=l260 sig_type=std_logic lab=IB12}
+C {devices/lab_pin.sym} 2620 800 0 0 {name=l261 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 2660 830 0 0 {name=l262 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2660 800 0 0 {name=l263 sig_type=std_logic lab=GND}
+T {OTA reference, 40 nA: thirteen core units in series, so the 1:13 ratio holds in weak inversion at every corner} 700 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 0 {name=M8
 L=20
 W=0.42
