@@ -41,12 +41,12 @@ sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # CROSSINGS OUTSIDE CI
-CROSSING_BENCHES := loop_ac pdbias ls cg offset
+# Every bench of the sign-off configuration at the seven crossings, without mismatch samples.
+CROSSINGS := ff_hot_low,fs_cold_high,fs_cold_low,sf_cold_low,sf_hot_high,ff_hot_res_high,ss_cold_res_low
+CROSSING_BENCHES := frame power loop_ac startup pdbias cg linearity offset noise ls controls
 
 crossings: all
-	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings/crossings.toml $$bench --samples 0 --out build/signoff/crossings.$$bench || exit 1; \
-	done
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # WHOLE CHECK
 check: all test
