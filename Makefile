@@ -9,9 +9,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl frame sim crossings check test clean
+.PHONY: all netlists rtl layout frame sim crossings check test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -32,6 +32,24 @@ build/rtl/sequencer_bench.vvp: rtl/sequencer.sv
 build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# LAYOUT
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := pixel col_load dds
+
+layout: build/layout/core.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
+
+build/layout/core.gds: $(LEAVES:%=build/layout/%.gds)
+
+# The picture is committed; remake it after a change of the core.
+doc/core_layout.png: build/layout/core.gds layout/core_png.py
+	klayout -zz -r layout/core_png.py
 
 # ONE BENCH AT ONE CORNER
 frame: all

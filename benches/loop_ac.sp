@@ -42,7 +42,8 @@ alter vgcgn dc = $&vc
 alter vcgn dc = $&vc
 ac lin 1 1k 1k
 let cgg = abs(imag(i(vgq)))/(2*pi*1000)
-let cgl3 = 65536*(cgg + 1e-15)/3
+* The drawn pixel carries its share of the gate line's wire, so its extracted cgg is the whole load.
+let cgl3 = 65536*cgg/3
 set cggv = $&cgg
 set cgl3v = $&cgl3
 alter @c.xgl.c1[capacitance] = $cgl3v

@@ -30,9 +30,13 @@ hn_rep_cg sense_rep_cg 0 vn_rep_cg 1
 * COLUMN
 * Pixel 0 is selected, SHS is closed and SHR open, so COL drives C_S1. XFER is closed for the gains and
 * opened for the noise on C_S1, as in the row. Sources hold every FD at its reset level, where a dark
-* read takes both samples.
-xcolumn pd0 pd1 pd2 pd3 fd0 fd1 fd2 fd3 far lo lo lo lo lo hi hi hi
-+ hi lo lo hi xfer xfer_b vrst outs outr vbp vbn vdda 0 column
+* read takes both samples. vgate_probe carries an AC probe into the column's gates alone, for the
+* gate line's transfer to each PD.
+xcolumn pd0 pd1 pd2 pd3 fd0 fd1 fd2 fd3 far_column lo lo lo lo lo hi hi hi
++ shs shs_b lo hi xfer xfer_b vrst outs outr vbp vbn vdda 0 column
+vgate_probe far far_column dc 0 ac 0
+vshs shs 0 {vdd}
+vshs_b shs_b 0 0
 vxfer xfer 0 {vdd}
 vxfer_b xfer_b 0 0
 xreference vrst vdda 0 rst_ref
@@ -52,7 +56,7 @@ ipd2 pd2 0 dc 20p ac 0
 ipd3 pd3 0 4.5p
 
 * GATE CAPACITANCE OF ONE PIXEL
-* PD at 0 V and FD mid-swing, gate at the loop's VCONT; its gate current at 1 kHz gives cgg.
+* PD at 0 V and FD mid-swing, gate at the loop's VCONT; its gate current at 1 kHz gives cgg, wire included.
 xpixel_cgg 0 fdq gq lo hi fdq hi vdda 0 pixel
 vgq gq 0 dc 0.37 ac 1
 vfdq fdq 0 0.8
@@ -102,6 +106,8 @@ op
 let vc = v(vcont)
 let vp = v(pdrep)
 let vcol = v(xcolumn.cs1)
+let vcolumn = v(xcolumn.col)
+set vcolumnv = $&vcolumn
 let vout = v(outs)
 let vbn_level = v(vbn)
 set vcv = $&vc
@@ -141,7 +147,7 @@ let gain_cs1 = abs(v(xcolumn.cs1))
 let gain_out = abs(v(outs))
 let cfd = abs(imag(i(vfd0)))/(2*pi*1000)
 let cgg = abs(imag(i(vgq)))/(2*pi*1000)
-let cgl3 = 65536*(cgg + 1e-15)/3
+let cgl3 = 65536*cgg/3
 set gain_colv = $&gain_col
 set gain_cs1v = $&gain_cs1
 set gain_outv = $&gain_out
@@ -204,6 +210,14 @@ end
 alter @ipd0[acmag] = 0
 alter @ipd1[acmag] = 0
 alter @ipd2[acmag] = 0
+
+* GATE LINE TO EACH PD
+* The drawn pixels' devices carry no stable names, so the gate-line term is the noise at the line's
+* far end times this transfer, on the grid of the PD noise runs below.
+alter @vgate_probe[acmag] = 1
+ac dec 20 1 10meg
+set gate_plot = $curplot
+alter @vgate_probe[acmag] = 0
 alter @vfd0[acmag] = 1
 
 * REPLICA CG NOISE AGAINST 2QI
@@ -249,66 +263,78 @@ if (err_irep > 0.01) | (err_rep_cg > 0.01)
   quit 1
 end
 
-* GATE LINE AND CG NOISE AT EACH PD
-* The pixel's own CG is taken out of the gate-line term and printed apart as pd_node_cg_e. With the
-* photocurrent's shot noise, the charge that crosses the CG in an integration is a Poisson count, so
-* its channel noise is the photon shot noise of the signal, not read noise.
+* GATE LINE AND PD-NODE NOISE AT EACH PD
+* What the PD node has beyond the gate line is the pixel's own CG, with the photodiode junction, and is
+* printed apart as pd_node_cg_e. With the photocurrent's shot noise, the charge that crosses the CG in an
+* integration is a Poisson count, so that noise is the photon shot noise of the signal, not read noise.
+noise v(far) vfd0 dec 20 1 10meg 1
+setplot previous
+let s_far = onoise_spectrum^2
+set far_plot = $curplot
+
 noise v(pd0) vfd0 dec 20 1 10meg 1
 setplot previous
-let s_cg = onoise.m.xcolumn.xpixel0.xm1.msky130_fd_pr__nfet_g5v0d10v5^2
+let s_gl = {$far_plot}.s_far*abs({$gate_plot}.v(pd0))^2
 let p_all = integ(onoise_spectrum^2)
-let p_cg = integ(s_cg)
+let p_gl = integ(s_gl)
 let n = length(p_all) - 1
-let gl_e = sqrt(2*(p_all[n] - p_cg[n]))*$cpd0v/echarge
-let cg_e = sqrt(2*p_cg[n])*$cpd0v/echarge
+let gl_e = sqrt(2*p_gl[n])*$cpd0v/echarge
+let cg_e = sqrt(2*max(p_all[n] - p_gl[n], 0))*$cpd0v/echarge
+let ratio_gl = p_gl[n]/p_all[n]
 set gl0 = $&gl_e
 set cg0 = $&cg_e
+set share0 = $&ratio_gl
 
 noise v(pd1) vfd0 dec 20 1 10meg 1
 setplot previous
-let s_cg = onoise.m.xcolumn.xpixel1.xm1.msky130_fd_pr__nfet_g5v0d10v5^2
+let s_gl = {$far_plot}.s_far*abs({$gate_plot}.v(pd1))^2
 let p_all = integ(onoise_spectrum^2)
-let p_cg = integ(s_cg)
+let p_gl = integ(s_gl)
 let n = length(p_all) - 1
-let gl_e = sqrt(2*(p_all[n] - p_cg[n]))*$cpd1v/echarge
-let cg_e = sqrt(2*p_cg[n])*$cpd1v/echarge
+let gl_e = sqrt(2*p_gl[n])*$cpd1v/echarge
+let cg_e = sqrt(2*max(p_all[n] - p_gl[n], 0))*$cpd1v/echarge
+let ratio_gl = p_gl[n]/p_all[n]
 set gl1 = $&gl_e
 set cg1 = $&cg_e
+set share1 = $&ratio_gl
 
 noise v(pd2) vfd0 dec 20 1 10meg 1
 setplot previous
-let s_cg = onoise.m.xcolumn.xpixel2.xm1.msky130_fd_pr__nfet_g5v0d10v5^2
+let s_gl = {$far_plot}.s_far*abs({$gate_plot}.v(pd2))^2
 let p_all = integ(onoise_spectrum^2)
-let p_cg = integ(s_cg)
+let p_gl = integ(s_gl)
 let n = length(p_all) - 1
-let gl_e = sqrt(2*(p_all[n] - p_cg[n]))*$cpd2v/echarge
-let cg_e = sqrt(2*p_cg[n])*$cpd2v/echarge
+let gl_e = sqrt(2*p_gl[n])*$cpd2v/echarge
+let cg_e = sqrt(2*max(p_all[n] - p_gl[n], 0))*$cpd2v/echarge
+let ratio_gl = p_gl[n]/p_all[n]
 set gl2 = $&gl_e
 set cg2 = $&cg_e
-
-* PIXEL FOLLOWER, SELECT AND COLUMN LOAD ON C_S1
-* The sampling switches' own noise is the sampled kT/C below, so their share is removed. The
-* difference of two samples 6.5 us apart (SHS falls at clock 30, SHR at clock 95) weights the
-* spectrum by 2(1 - cos(2 pi f T)), averaged here over each frequency step.
-alter vxfer dc = 0
-alter vxfer_b dc = $vddv
-op
-let dcol = abs(v(xcolumn.cs1) - $vcolv)
-if dcol > 1e-3
-  echo "noise: COL moved $&dcol V with XFER open"
+set share2 = $&ratio_gl
+let share_max = max(max($share0, $share1), $share2)
+if share_max > 1.001
+  echo "noise: the gate-line part exceeds the whole PD-node noise ($&share_max)"
   quit 1
 end
-noise v(xcolumn.cs1) vfd0 dec 50 1k 1g 1
+
+* PIXEL FOLLOWER, SELECT AND COLUMN LOAD ON COL
+* The kit's closed switch gives negative thermal noise, and the drawn switches carry no stable names,
+* so the switches are opened and COL is read without C_S1 (0.5 pF beside about 3 pF), which slightly
+* overstates the term. The sampling switches' own noise is the sampled kT/C below. The difference of
+* two samples 6.5 us apart (SHS falls at clock 30, SHR at clock 95) weights the spectrum by
+* 2(1 - cos(2 pi f T)), averaged here over each frequency step.
+alter vxfer dc = 0
+alter vxfer_b dc = $vddv
+alter vshs dc = 0
+alter vshs_b dc = $vddv
+op
+let dcol = abs(v(xcolumn.col) - $vcolumnv)
+if dcol > 1e-3
+  echo "noise: COL moved $&dcol V with the switches open"
+  quit 1
+end
+noise v(xcolumn.col) vfd0 dec 50 1k 1g 1
 setplot previous
 let s = onoise_spectrum^2
-let s = s - onoise.m.xcolumn.xdds.xmns.msky130_fd_pr__nfet_g5v0d10v5^2
-let s = s - onoise.m.xcolumn.xdds.xmps.msky130_fd_pr__pfet_g5v0d10v5^2
-let s = s - onoise.m.xcolumn.xdds.xmdns.msky130_fd_pr__nfet_g5v0d10v5^2
-let s = s - onoise.m.xcolumn.xdds.xmdps.msky130_fd_pr__pfet_g5v0d10v5^2
-let s = s - onoise.m.xcolumn.xdds.xmnr.msky130_fd_pr__nfet_g5v0d10v5^2
-let s = s - onoise.m.xcolumn.xdds.xmpr.msky130_fd_pr__pfet_g5v0d10v5^2
-let s = s - onoise.m.xcolumn.xdds.xmdnr.msky130_fd_pr__nfet_g5v0d10v5^2
-let s = s - onoise.m.xcolumn.xdds.xmdpr.msky130_fd_pr__pfet_g5v0d10v5^2
 let t_dds = 6.5e-6
 let f = real(frequency)
 let n = length(f)
@@ -318,7 +344,7 @@ let w = 2 - 2*(sin(2*pi*t_dds*fb) - sin(2*pi*t_dds*fa))/(2*pi*t_dds*(fb - fa))
 let p_col = mean(0.5*(s[0,n-2] + s[1,n-1])*w*(fb - fa))*(n - 1)
 set p_colv = $&p_col
 if vecmin(s) < -1e-6*vecmax(s)
-  echo "noise: negative column spectrum after removing the switches"
+  echo "noise: negative column spectrum"
   quit 1
 end
 
@@ -342,7 +368,7 @@ end
 let q = echarge
 let kt = boltz*$tkv
 let cfd = $cfdv
-let column_line = sqrt($p_colv)/$gain_cs1v*cfd/q
+let column_line = sqrt($p_colv)/$gain_colv*cfd/q
 let ktc_first = sqrt(kt*(1/$cs1v + 1/$cr1v))/$gain_cs1v*cfd/q
 let ktc_second = sqrt(kt*(1/$cs2v + 1/$cr2v))/$gain_outv*cfd/q
 let buffer = sqrt(2*$p_bufv)/$gain_outv*cfd/q

@@ -21,26 +21,15 @@ xunsel_select SRC_UNSEL VDDA COL COL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1008 n
 + pd=2162 ps=2162 nrd=0.0003 nrs=0.0003 sa=0 sb=0 sd=0
 xunsel_follower GND FD_UNSEL SRC_UNSEL SRC_UNSEL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=105.84 nf=1 ad=30.69 as=30.69
 + pd=357.8 ps=357.8 nrd=0.0027 nrs=0.0027 sa=0 sb=0 sd=0
-xunsel_select_wells GND COL sky130_fd_pr__model__parasitic__diode_pd2nw area=2642 perim=2806  ; 126 shared wells, 4.66 um x 4.5 um
-xunsel_follower_wells GND SRC_UNSEL sky130_fd_pr__model__parasitic__diode_pd2nw area=479 perim=1411  ; 252 wells, 1.1 um x 1.75 um
+xunsel_select_wells GND COL sky130_fd_pr__model__parasitic__diode_pd2nw area=2701 perim=2334  ; 126 shared wells, 4.66 um x 4.6 um as drawn
+xunsel_follower_wells GND SRC_UNSEL sky130_fd_pr__model__parasitic__diode_pd2nw area=626 perim=1704  ; 252 wells, 2.3 um x 1.08 um as drawn
 cunsel_fd FD_UNSEL GND 756f  ; 252 x 3 fF
 runsel_fd VRST FD_UNSEL 1G
 
 * WIRE ESTIMATES
-ccol_wire COL GND 200f  ; 256 pixel pitches of metal
-xfd_metal0 FD0 GND fd_metal
-xfd_metal1 FD1 GND fd_metal
-xfd_metal2 FD2 GND fd_metal
-xfd_metal3 FD3 GND fd_metal
+ccol_wire COL GND 400f  ; the column line over 256 drawn pixels, 1.57 fF each
 ccs1_wire CS1 GND 10f
 ccr1_wire CR1 GND 10f
 
 .ends column
 
-* FD METAL
-* The pixel's devices give C_FD about 0.7 fF. FD metal of 2.3 fF (wire and a drawn plate over the
-* pixel) brings it to about 3 fF, which keeps 10,000 e- inside the 1.0 V swing and the reset pedestal
-* near 0.18 V. Benches that hold a pixel outside the column add it too.
-.subckt fd_metal FD GND
-cmetal FD GND 2.3f
-.ends fd_metal

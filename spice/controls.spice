@@ -21,17 +21,18 @@ xxfer XFER_IN XFER XFER_B VDDD VDDA GND ls
 .ends
 
 * ESTIMATED LINE LOADS
-* Gates of 256 columns and the wire of each line, removed once the lines are drawn.
+* Gates of 256 columns and the wire of each line, removed once the lines are drawn. A select line
+* carries about 11 fF a column (the W 4 um select gate and 2.3 fF of drawn wire).
 .subckt control_loads RST0 RST1 RST2 RST3 SEL_B0 SEL_B1 SEL_B2 SEL_B3
 + SHS SHS_B SHR SHR_B XFER XFER_B GND
 crst0 RST0 GND 1.5p
 crst1 RST1 GND 1.5p
 crst2 RST2 GND 1.5p
 crst3 RST3 GND 1.5p
-csel0 SEL_B0 GND 1.5p
-csel1 SEL_B1 GND 1.5p
-csel2 SEL_B2 GND 1.5p
-csel3 SEL_B3 GND 1.5p
+csel0 SEL_B0 GND 3p
+csel1 SEL_B1 GND 3p
+csel2 SEL_B2 GND 3p
+csel3 SEL_B3 GND 3p
 cshs SHS GND 2p
 cshs_b SHS_B GND 2p
 cshr SHR GND 2p

@@ -10,9 +10,10 @@ cib IB GND 5f
 .ends loop
 
 * GATE LINE
-* Three RC sections for 65,536 pixel gates. cgl is 65,536 x (pixel CG cgg + 1 fF wire),
-* with cgg 5.39 fF from the pixel gate current at 1 kHz at tt (VCONT 0.376 V). loop_ac remeasures it at each corner.
-.subckt gate_line NEAR FAR GND cgl=419p rgl=3k
+* Three RC sections for 65,536 pixel gates. cgl is 65,536 x the drawn pixel's VCONT capacitance,
+* 9.06 fF from its extracted gate current at 1 kHz at tt (VCONT 0.376 V): 5.4 fF of CG gate and the
+* rest wire. loop_ac remeasures it at each corner.
+.subckt gate_line NEAR FAR GND cgl=594p rgl=3k
 r1 NEAR n1 {rgl/3}
 c1 n1 GND {cgl/3}
 r2 n1 n2 {rgl/3}

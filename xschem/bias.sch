@@ -319,63 +319,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2180 770 0 0 {name=l236 sig_type=std_logic lab=IB9}
 C {devices/lab_pin.sym} 2140 800 0 0 {name=l237 sig_type=std_logic lab=NG}
-C {devices/lab_pin.sym} 2180 830 0 0 {name=l238 sig_type=std_logic lab=IB10}
+C {devices/lab_pin.sym} 2180 830 0 0 {name=l238 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 2180 800 0 0 {name=l239 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 800 0 0 {name=M7_11
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-as=2.9
-pd=20.58
-ps=20.58
-nrd=0.029 nrs=0.029
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2340 770 0 0 {name=l240 sig_type=std_logic lab=IB10}
-C {devices/lab_pin.sym} 2300 800 0 0 {name=l241 sig_type=std_logic lab=NG}
-C {devices/lab_pin.sym} 2340 830 0 0 {name=l242 sig_type=std_logic lab=IB11}
-C {devices/lab_pin.sym} 2340 800 0 0 {name=l243 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 800 0 0 {name=M7_12
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-as=2.9
-pd=20.58
-ps=20.58
-nrd=0.029 nrs=0.029
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2500 770 0 0 {name=l244 sig_type=std_logic lab=IB11}
-C {devices/lab_pin.sym} 2460 800 0 0 {name=l245 sig_type=std_logic lab=NG}
-C {devices/lab_pin.sym} 2500 830 0 0 {name=l246 sig_type=std_logic lab=IB12}
-C {devices/lab_pin.sym} 2500 800 0 0 {name=l247 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2640 800 0 0 {name=M7_13
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-as=2.9
-pd=20.58
-ps=20.58
-nrd=0.029 nrs=0.029
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2660 770 0 0 {name=l260 sig_type=std_logic lab=IB12}
-C {devices/lab_pin.sym} 2620 800 0 0 {name=l261 sig_type=std_logic lab=NG}
-C {devices/lab_pin.sym} 2660 830 0 0 {name=l262 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 2660 800 0 0 {name=l263 sig_type=std_logic lab=GND}
-T {OTA reference, 40 nA: thirteen core units in series, so the 1:13 ratio holds in weak inversion at every corner} 700 700 0 0 0.2 0.2 {}
+T {OTA reference, 55 nA: ten core units in series, so the 1:10 ratio holds in weak inversion at every corner} 700 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 0 {name=M8
 L=20
 W=0.42

@@ -6,7 +6,7 @@ S {}
 E {}
 T {signal and reset switches: transmission gates near minimum, so charge injection is small against C_S1 and C_R1} 40 -380 0 0 0.2 0.2 {}
 T {dummies: half width on the complementary phase, cancelling the channel charge at the capacitor side} 40 -340 0 0 0.2 0.2 {}
-T {C_S1, C_R1: 0.5 pF each for kT/C about 2.7 e- a pair} 100 -100 0 0 0.2 0.2 {}
+T {C_S1, C_R1: 0.5 pF each for kT/C about 2.7 e- a pair, as four 7.9 um units each for a common-centroid array} 100 -100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -560 0 0 {name=p1 lab=COL}
 C {devices/iopin.sym} 40 -530 0 0 {name=p2 lab=SHS}
 C {devices/iopin.sym} 40 -500 0 0 {name=p3 lab=SHS_B}
@@ -160,9 +160,27 @@ C {devices/lab_pin.sym} 1300 -280 0 0 {name=l29 sig_type=std_logic lab=CR1}
 C {devices/lab_pin.sym} 1260 -250 0 0 {name=l30 sig_type=std_logic lab=SHR}
 C {devices/lab_pin.sym} 1300 -220 0 0 {name=l31 sig_type=std_logic lab=CR1}
 C {devices/lab_pin.sym} 1300 -250 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -30 0 0 {name=CS model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 -60 0 0 {name=l33 sig_type=std_logic lab=CS1}
-C {devices/lab_pin.sym} 100 0 0 0 {name=l34 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -30 0 0 {name=CR model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -60 0 0 {name=l35 sig_type=std_logic lab=CR1}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l36 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -30 0 0 {name=CS1A model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -60 0 0 {name=l37 sig_type=std_logic lab=CS1}
+C {devices/lab_pin.sym} 100 0 0 0 {name=l38 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -30 0 0 {name=CS1B model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 -60 0 0 {name=l39 sig_type=std_logic lab=CS1}
+C {devices/lab_pin.sym} 260 0 0 0 {name=l40 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -30 0 0 {name=CS1C model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -60 0 0 {name=l41 sig_type=std_logic lab=CS1}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l42 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -30 0 0 {name=CS1D model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -60 0 0 {name=l43 sig_type=std_logic lab=CS1}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l44 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -30 0 0 {name=CR1A model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 -60 0 0 {name=l45 sig_type=std_logic lab=CR1}
+C {devices/lab_pin.sym} 740 0 0 0 {name=l46 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -30 0 0 {name=CR1B model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -60 0 0 {name=l47 sig_type=std_logic lab=CR1}
+C {devices/lab_pin.sym} 900 0 0 0 {name=l48 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -30 0 0 {name=CR1C model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -60 0 0 {name=l49 sig_type=std_logic lab=CR1}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l50 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -30 0 0 {name=CR1D model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -60 0 0 {name=l51 sig_type=std_logic lab=CR1}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l52 sig_type=std_logic lab=GND}

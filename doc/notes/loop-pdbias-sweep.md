@@ -10,4 +10,6 @@ The bench now resets one more pixel in a read slot (row selected, COL on a colum
 
 ## Trap
 
-A DC sweep run after the transient in the same control block started from the transient's last state and settled the loop at a wrong point (VCONT 0.471 V and every photodiode at 25 uV at tt, against 0.376 V and 44 mV from a fresh operating point). A `reset` between the two analyses restores the right point.
+The DC sweep of the loop with three test pixels is ill-conditioned when a node floats. The first version held the test pixels unselected with COL at 1.5 V, so each follower's source was left between an off select and a nearly forward-biased select junction. With the extracted pixel, the sweep at tt jumped to a false loop state between FD levels of 1.24 V and 0.82 V (VCONT 0.13 to 0.35 V against 0.376 V, every PD pulled 80 mV negative), and a finer sweep step or tighter abstol and vntol made it worse. Repeated operating points at single FD levels landed on the same false states. The test pixels are now selected onto a column load biased from the loop's VBP, so every node has a DC path, and VCONT holds at 0.3758 V over the whole sweep with either step.
+
+The sweep also runs first, from the operating point, over 1.9 V to 0.1 V in 10 mV steps, and the window from the FD's reset level down by 1.0 V is taken from it, to within half a step. Run after the transient, the sweep had started from the transient's last state and needed a `reset`. The figures are from `signoff sim` at tt, ss_cold and ff_hot at 0 and 70 C on the extracted pixel (build/me/pdb8): pd_bias_mv 43.2 to 49.7 mV, and at tt the sweep runs from 1.342 V to 0.342 V.
