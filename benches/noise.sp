@@ -92,11 +92,11 @@ save v(vdda) v(vbn) v(vcont) v(pdrep) v(vrst) v(xcolumn.col) v(xcolumn.cs1) v(ou
 save i(vfd0) i(vgq) i(vpdrq) i(vcs1c) i(vcr1c) i(voutsc) i(voutrc)
 
 * OPERATING POINT
-* The FD sits one reset pedestal (0.15 V) below VRST.
+* The FD sits one reset pedestal below VRST, 0.19 to 0.21 V for the drawn pixel (reset_supply).
 op
 let vdd_level = v(vdda)
 set vddv = $&vdd_level
-let fd_level = v(vrst) - 0.15
+let fd_level = v(vrst) - 0.2
 set fdv = $&fd_level
 alter vfd0 dc = $fdv
 alter vfd1 dc = $fdv
