@@ -27,6 +27,10 @@ cadc_r adc_r 0 0.5p
 .save v(vdda) v(vddd) v(valid) v(adc_s) v(adc_r) v(outs) v(outr) v(fd0) v(fd1) v(fd2) v(fd3) v(vrst) v(rst0) v(rst1) v(rst2) v(rst3)
 + v(shs) v(shr) v(vcont) v(pdrep) v(pd0) v(pd1)
 
+* SOLVER
+* KLU gives the same figures as the default solver and shortens this run by about a fifth.
+.options klu
+
 .control
 tran 50n 244u
 * Every measure starts at -1 and is checked, because a failed measure keeps its old value.

@@ -22,8 +22,8 @@ xrow VRST RST_ROW FD_ROW GND vrst_row
 
 * BIAS LINES OF THE OTHER COLUMNS
 * The other 255 columns' mirror gates and 1 fF of wire a column. One column at tt puts 524 fF on VBP
-* (col_load's gates and its filter capacitor) and 1.68 pF on VBN (the second buffer's sinks).
+* (col_load's gates and its filter capacitor) and 1.51 pF on VBN (the second buffer's sinks).
 .subckt bias_lines VBP VBN VDDA GND
 cvbp VBP VDDA 134p
-cvbn VBN GND 429p
+cvbn VBN GND 385p
 .ends bias_lines
