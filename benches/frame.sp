@@ -34,6 +34,11 @@ cadc_r adc_r 0 0.5p
 .control
 tran 50n 244u
 * Every measure starts at -1 and is checked, because a failed measure keeps its old value.
+* The frame starts from the operating point with the loop and the reset reference settled.
+if abs(v(pdrep)[0]) > 0.005 | v(vrst)[0] < 1.3 | v(vrst)[0] > 1.7
+  echo "error: the run did not start from the settled loop and reference"
+  quit 1
+end
 let threshold = v(vddd)[0] / 2
 let mid = v(vdda)[0] / 2
 let q = 1.602177e-19

@@ -35,3 +35,8 @@ xpd3 pd3 0 photodiode
 ipd1 pd1 0 {ipd_low}
 ipd3 pd3 0 {ipd_high}
 irep pdrep 0 5p
+
+* SOLVER GUESSES
+* Without them the operating point failed at sf, 0 C, 3.0 V, and the transient op that stood in for it
+* left the loop and the reset reference far from their settled levels. They only seed the solution.
+.nodeset v(vrst)=1.49 v(vcont)=0.36 v(pdrep)=0

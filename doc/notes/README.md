@@ -16,6 +16,7 @@ Each note records one design failure met while building the column, with its cau
 | column-rst-ref-startup | the reset reference's start-up |
 | column-buf2-dnw | the second buffer's deep n-well junctions and the kit card that broke them |
 | column-frame-runtime | where the frame bench's time goes, and the second buffer's sinks |
+| column-frame-operating-point | the frame's operating point at sf, 0 C, 3.0 V |
 | layout-core | the drawn core, its extraction and figures |
 | layout-fd-coupling | FD coupled to the select and reset lines |
 | layout-erased-contact | follower gate left open by an erase |
