@@ -8,9 +8,11 @@ the fix taken into the plan, the test or run that covers it, and where it stands
 Severity is high where a locked row or the main function fails, medium where a budget
 fails with margin left on the row, and low where only a datasheet figure moves.
 
-The figures in the status column come from schematic runs of the named benches at tt,
-ss_cold and ff_hot: the sign-off run of commit b74156b (``make check`` on a clean clone), and
-for the crossings the run recorded in doc/crossings.md.
+The figures in the status column come from runs of the named benches at tt, ss_cold and
+ff_hot in the sign-off run named in the README, and for the crossings from the run recorded in
+doc/crossings.md. Since the core was drawn, pixel, col_load and dds are simulated from their
+extracted layouts and every other block from its schematic. Rows R1 to S2 that were closed on the
+first circuit keep the figures of that circuit where no later run moved them.
 
 First review
 ------------
@@ -30,7 +32,7 @@ First review
      - high
      - Long, narrow common gate and an OTA output range down to 0.15 V with 50 mV margin.
      - pdbias at 70 C prints VCONT and the floor margin.
-     - Open. pd_bias is met at 0 and 70 C at every corner and crossing (at most 50.4 mV, at sf, 70 C, 3.6 V), but the OTA's gain at the low VCONT is 35 dB at ff_hot and its floor, estimated as the folding node plus 3 kT/q, lies above VCONT there. Listed as ota-gain and ota-floor.
+     - Open. pd_bias is met at 0 and 70 C at every corner and crossing (at most 50.8 mV, at sf, 70 C, 3.6 V), but the loop's DC gain at the low VCONT is 24 dB at sf, 70 C, 3.6 V and 33 dB at ff_hot, and the OTA's floor lies above VCONT there. Listed as ota-gain and ota-floor.
    * - R2
      - IREP fed into PDREP has no way out, so PDREP climbs and VCONT pins at its floor.
      - high
@@ -42,7 +44,7 @@ First review
      - high
      - f_u 80 to 140 Hz from a constant-gm bias, PDREP at most 45 fF, folding branches at 10x, and a slew boost above 50 mV of error.
      - loop_ac (boost off) and startup (boost on) at every corner.
-     - Closed on the schematic. f_u 97 to 109 Hz and phase margin 83 deg at the three corners, settle_ms 11.4 to 13.8 ms. The folding branches run at five times an input device's current, not ten, since the sinks were halved for gain (listed as ota-folding-ratio).
+     - Closed. The OTA reference is a stack of core units, so the tail tracks the constant-gm core at every corner. With the drawn pixel's gate line (582 to 607 pF) f_u is 92 to 120 Hz and the phase margin at least 81.7 deg over the three corners and seven crossings, settle_ms at most 14.8 ms. The folding branches run at five times an input device's current, not ten (listed as ota-folding-ratio).
    * - R4
      - A 1 ms bias start-up cannot be met on a 5 ms supply ramp.
      - medium
@@ -60,7 +62,7 @@ First review
      - medium
      - VRST = 0.44 VDDA so that the FD lands at 1.30 V at tt.
      - linearity at ss_cold, frame prints the FD after reset.
-     - Open. The FD lands at 1.37 V at tt (frame) because VRST follows VDDA less a threshold. linearity at ss_cold is 0.70%. Listed as fd-reset-level.
+     - Closed by T2. The FD lands at 1.289 to 1.305 V after reset at every corner, crossing and temperature end (reset_supply), and linearity at ss_cold is 0.57%.
    * - R7
      - The first frames after reset integrate for the wrong times while the loop still slews.
      - high
@@ -78,19 +80,19 @@ First review
      - high
      - Level shifters sized for fs, 0 C, 3.6 V and 1.62 V, headroom checked at sf, 0 C, 3.0 V.
      - Crossing runs of the ls bench and the column headroom.
-     - Closed for the shortest benches. The ls bench at fs, 0 C, 3.6 V with 1.62 V gives 3.2 ns, and at sf, 0 C, 3.0 V the column keeps 39 mV of headroom at reset (make crossings, recorded in doc/crossings.md). The longer benches at the crossings are listed as crossings.
+     - Closed. The ls bench at fs, 0 C, 3.6 V with 1.62 V gives 3.3 ns, and every bench ran at the seven crossings (doc/crossings.md). The column headroom is the project row col_headroom (T2).
    * - R10
      - Second-buffer followers of 150 um2 give about 1.2 mV column offset sigma against 1.5 mV.
      - medium
      - Followers and sinks of 300 um2 or more each.
      - offset with 30 samples.
-     - Closed on the schematic. Followers 300 um2 and sinks 324 um2. Offset sigma 0.69 mV at tt over 30 samples.
+     - Closed for the row. Followers 300 um2 and sinks 324 um2. The offset sigma over 30 samples at tt is in the README; it came out at 0.73 to 0.87 mV in runs whose draws differ, against the 0.8 mV budget (listed as offset-budget).
    * - R11
      - The gate-line load was understated at 200 pF.
      - medium
      - Gate-line load taken from the pixel's operating point.
      - loop_ac and startup use that load.
-     - Closed. The pixel common gate measures 5.2 to 5.6 fF, so the gate line is 407 to 430 pF, which loop_ac and noise take from the operating point. startup uses 419 pF.
+     - Closed. The drawn pixel's extracted VCONT capacitance is 8.9 to 9.3 fF (CG gate and wire), so the gate line is 582 to 607 pF, which loop_ac and noise take from the operating point. startup uses 594 pF.
    * - R12
      - Clocked sweeps at 1 pA would take hours at 10 MHz.
      - medium
@@ -120,7 +122,7 @@ First review
      - high
      - VCONT range 0.21 to 0.51 V, the OTA floor at most 0.15 V at 70 C.
      - Crossing runs of pdbias and loop_ac at sf, 70 C, 3.6 V and fs, 0 C, 3.0 V.
-     - Closed for pdbias and loop_ac. VCONT spans 0.214 V at sf, 70 C, 3.6 V to 0.508 V at fs, 0 C, 3.0 V, and pd_bias holds within 50.4 mV (doc/crossings.md). f_u falls to 69 Hz at sf, 0 C, 3.0 V, listed as crossings.
+     - Closed for the rows. VCONT spans 0.215 V at sf, 70 C, 3.6 V to 0.508 V at fs, 0 C, 3.0 V, pd_bias holds within 50.8 mV and f_u within 92 to 120 Hz (doc/crossings.md). The OTA's floor is still above VCONT at sf, 70 C (ota-floor).
    * - R17
      - Lag into and out of darkness lasts 5 to 9 frames.
      - low
@@ -153,3 +155,53 @@ Second review
      - XFER stays closed from after SHR until just before the next SHS, and VALID strobes the next stage inside that driven window.
      - frame samples OUTS and OUTR onto 0.5 pF capacitors through switches closed by VALID, which otherwise hold the previous row's pair.
      - Closed on the schematic. A dark row read after a row of 8,500 e- reads 0.3 mV at tt.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - CI fails on a clean clone: the frame bench timed out at ten minutes at every corner while the other benches ran beside it.
+     - high
+     - Find where the frame's time goes and cut it without weakening the check, every time-out at least four times the bench's single run, pdbias and offset within 20 s a run.
+     - ``.ci/run`` on a clean clone with an empty HOME, its wall time and the slowest bench's single run in the README.
+     - Closed. The clock's breakpoints set the time points and device evaluation set the time. buf2's sinks went from 162 instances to 18 and the frame and power benches use KLU, so a frame run takes 121 to 142 s alone (note column-frame-runtime) and its time-out is 10 minutes. offset takes 12 s and pdbias 9 s a run.
+   * - T2
+     - The reset level follows VDDA (the FD lands at 1.13 to 1.63 V), so a supply step between a pair's two resets reads a dark pixel 56 mV high, and a fixed reference alone would leave the column load out of saturation at sf, 0 C, 3.0 V.
+     - high
+     - A VDDA-independent reference, the FD at 1.30 +/- 0.05 V after reset and at most 0.05 V/V, a column load with V_DSAT of 0.12 V or less and 50 mV of margin, VBP filtered at the column.
+     - Project rows fd_reset_level, reset_supply_sensitivity and col_headroom, rst_ref_phase_margin and rst_ref_startup, at every corner and both temperature ends, and the crossing runs.
+     - Closed. rst_ref is a bandgap loop around the VRST followers: the FD lands at 1.289 to 1.305 V, the sensitivity is -0.029 to -0.002 V/V, the loop's phase margin is 89 deg and it starts within 7.7 ms, at every corner, crossing and temperature end, within 14.3 uW at tt. The column load runs near weak inversion (V_DSAT 76 to 102 mV) with at least 238 mV of margin, and col_load holds a VBP filter capacitor. VRST spreads with 18 mV sigma under mismatch (listed as vrst-mismatch).
+   * - T3
+     - pdbias swept the FD from a fixed 1.3 V, so the fall from 1.13 V at fs, 0 C, 3.0 V was never run.
+     - medium
+     - Sweep from the FD's own reset level at each corner down by 1.0 V.
+     - pdbias at every corner and crossing.
+     - Closed. pdbias resets a pixel through a level shifter from rst_ref, reads its FD and takes the window from that level down by 1.0 V (note loop-pdbias-sweep).
+   * - T4
+     - cg, linearity and offset held VCONT at 0.35 V through 100 kOhm, so a 4 pA photodiode sat about 110 mV off 0 V at the corners.
+     - medium
+     - VCONT from the loop in every bench that holds pixels.
+     - cg, linearity and offset print VCONT and the PD bias.
+     - Closed. Those benches carry the loop and the gate line. The PD during an exposure stays within 41 mV of 0 V in linearity at the three corners.
+   * - T5
+     - The gate-line noise term takes sqrt(2) C_PD times the whole PD-node noise, which overstates it for integrations shorter than the loop's time constant, and VRST's noise is not counted.
+     - medium
+     - Weight the PD-node spectrum over each photocurrent's own integration, print the sqrt(2) bound apart and the term by source, add VRST's sampled noise.
+     - noise at every corner and both temperature ends, a seeded transient check recorded in a note.
+     - Open. Not built yet (listed as read-noise-estimate).
+   * - T6
+     - The second buffer's p-well to deep n-well junctions were left out, because adding the kit's diode broke the operating point.
+     - medium
+     - Find the cause and netlist the junctions.
+     - offset, cg and frame with the junctions.
+     - Closed with a capacitor. The combined kit card gives the pw2dn diode a series resistance of 900e-12 divided by its area, which no Newton step can converge across when the anode is off ground. The p-well junction is a 114 fF capacitor and the deep n-well's own junction is the kit's ps2dn diode (note column-buf2-dnw).
