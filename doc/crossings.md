@@ -1,10 +1,12 @@
 # Crossing runs
 
 The corners of the sign-off configuration are tt, ss_cold and ff_hot. The skew corners and the
-crossings of the supply and temperature ranges were run once outside CI, with `make crossings`,
-on the schematic netlists of this landing. That target runs the shortest bench of each block
-(loop_ac and pdbias for the loop, ls for the level shifters, cg and offset for the column and
-rst_ref) through `signoff/crossings/crossings.toml`, whose corners are below.
+crossings of the supply and temperature ranges were run once outside CI with `make crossings`,
+which runs every bench of the sign-off configuration, without mismatch samples, through
+`signoff/crossings/crossings.toml`. That file includes the sign-off configuration and adds the
+corners below. pixel, col_load and dds are simulated from their extracted layouts and every other
+block from its schematic. The run is that of commit dd1a46d on this machine (7 min 34 s of wall
+time on 8 cores, results in build/signoff/crossings).
 
 | corner | process | VDDA | VDDD | temp | what it stresses |
 |---|---|---|---|---|---|
@@ -18,26 +20,45 @@ rst_ref) through `signoff/crossings/crossings.toml`, whose corners are below.
 
 ## Results
 
-Every row of the crossing configuration was met. The figures are from that run.
+Every locked row and every project row was met at every crossing, at 0 and 70 C where the row
+asks for both. The read-noise stretch row (12 e-) is missed at three crossings. Each cell below is
+the figure nearest its limit over the temperatures run at that crossing.
 
-| corner | pm_deg | ugf_hz | loop gain (dB) | vcont_v | pd_bias_mv | ls_delay_ns | cg_uv_per_e | FD after reset (V) | COL headroom (mV) | dark offset (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 82.7 | 101.9 | 57.8 | 0.376 | 44.2 | 3.38 | 51.8 | 1.38 | 342 | -0.47 |
-| ff_hot_low | 84.6 | 91.1 | 35.8 | 0.255 | 46.9 | 3.65 | 52.9 | 1.25 | 293 | -0.29 |
-| fs_cold_high | 80.0 | 131.3 | 67.8 | 0.508 | -44.6 | 3.25 | 51.0 | 1.48 | 662 | -0.31 |
-| fs_cold_low | 80.4 | 125.5 | 67.7 | 0.508 | -44.7 | 3.66 | 50.2 | 1.13 | 411 | -0.51 |
-| sf_cold_low | 85.5 | 68.9 | 57.2 | 0.363 | 45.6 | 3.95 | 53.1 | 1.23 | 39 | -0.41 |
-| sf_hot_high | 87.2 | 82.4 | 26.5 | 0.214 | 50.4 | 3.27 | 54.3 | 1.63 | 268 | -0.22 |
-| ff_hot_res_high | 85.1 | 84.6 | 36.1 | 0.255 | 46.9 | 2.93 | 53.7 | 1.61 | 572 | -0.05 |
-| ss_cold_res_low | 81.1 | 124.3 | 40.2 | 0.467 | -43.9 | 4.11 | 50.6 | 1.15 | 105 | -0.46 |
+| figure | ff_hot_low | fs_cold_high | fs_cold_low | sf_cold_low | sf_hot_high | ff_hot_res_high | ss_cold_res_low |
+|---|---|---|---|---|---|---|---|
+| loop_ac.pm_deg | 84.2 | 81.9 | 82.5 | 83.7 | 86.8 | 84.5 | 81.7 |
+| loop_ac.ugf_hz | 99.4 | 105 | 97.4 | 93.8 | 104 | 96 | 116 |
+| loop_ac.loop_gain_dc_db | 33.7 | 67.8 | 67.6 | 57.2 | 23.8 | 33.9 | 40.4 |
+| loop_ac.vcont_v | 0.255 | 0.508 | 0.508 | 0.363 | 0.215 | 0.255 | 0.467 |
+| pdbias.pd_bias_mv | 47 | 44.6 | 44.7 | 50.6 | 50.8 | 47 | 49.4 |
+| pdbias.pdrep_mv | 0.703 | 0.232 | 0.174 | 1.62 | 1.78 | 0.765 | 2.55 |
+| startup.settle_ms | 12.4 | 14.2 | 14.8 | 13.4 | 10.9 | 12.4 | 12.8 |
+| startup.bias_start_ms | 0.836 | 0.591 | 0.652 | 0.582 | 0.735 | 0.653 | 0.668 |
+| frame.reads_ok | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| frame.pair_f2_r0_mv | 1.68 | 0.792 | 1 | 0.723 | 1.88 | 1.97 | 0.733 |
+| cg.cg_uv_per_e | 50.2 | 49.6 | 49.5 | 50.7 | 50.6 | 50.4 | 49.4 |
+| cg.col_headroom_mv | 504 | 1.11e+03 | 524 | 249 | 839 | 1.12e+03 | 238 |
+| cg.vrst_residual_mv | 0.073 | 0.028 | 0.034 | 0.049 | 0.055 | 0.078 | 0.031 |
+| linearity.inl_pct | 0.436 | 0.462 | 0.454 | 0.36 | 0.439 | 0.465 | 0.46 |
+| offset.offset_mv | -0.039 | -0.288 | -0.191 | 0.36 | -0.245 | 0.014 | -0.393 |
+| noise.read_noise_e | 11.3 | 14.6 | 14.2 | 10.8 | 11.1 | 11 | 15.1 |
+| reset_supply.fd_reset_level_v | 1.3 | 1.29 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 |
+| reset_supply.reset_supply_sensitivity_v_per_v | -0.0127 | -0.00645 | -0.0293 | -0.0163 | -0.00654 | -0.00566 | -0.0273 |
+| rst_ref_ac.pm_deg | 89.6 | 89.5 | 90 | 89.8 | 89.5 | 89.6 | 89.8 |
+| rst_ref_startup.rst_ref_start_ms | 7.72 | 6.17 | 6.87 | 5.79 | 7.31 | 6.92 | 5.87 |
+| power.total_uw | 43.2 | 50.9 | 39 | 38.6 | 56.6 | 50.8 | 45.6 |
+| ls.ls_delay_ns | 3.65 | 3.25 | 3.66 | 3.95 | 3.27 | 2.93 | 4.11 |
 
-VCONT spans 0.214 V (sf_hot_high) to 0.508 V (fs_cold), as the plan expected. Three figures sit
-outside the budgets although no row fails:
+## What the crossings found
 
-- f_u falls to 69 Hz at sf_cold_low, under the 80 Hz budget, which slows the loop's settling there.
-  The startup bench was not run at that corner.
-- At sf_hot_high the loop gain is 26.5 dB and VCONT sits 29 mV under the OTA floor as pdbias
-  estimates it (the folding node plus 3 kT/q). The photodiode bias still holds to 50.4 mV.
-- At sf_cold_low the column keeps only 39 mV of headroom at reset.
+- The first run of this set read one pixel of four at sf_cold_low. The frame's operating point had
+  failed there and left the loop and the reset reference unsettled. The note
+  column-frame-operating-point gives the cause and the fix, and the table is from the run after it.
+- The loop's DC gain falls to 23.8 dB at sf_hot_high, where VCONT is 0.215 V, and to 33.7 dB at the
+  fast corners at 70 C. The photodiode bias still holds within 50.8 mV, but the OTA's gain and floor
+  budgets are missed (pending, ota-gain and ota-floor).
+- PDREP reaches 2.55 mV at ss_cold_res_low at 70 C, over its 2 mV budget (pending, pdrep-error).
+- Read noise is highest at fs_cold and ss_cold_res_low (14.2 to 15.1 e-), within the 20 e- row and
+  over the 12 e- stretch row.
 
-Not run at these corners: frame, startup, noise, linearity, power and the mismatch samples.
+The mismatch rows (pd_bias_mismatch, column_offset) were not run at the crossings.
