@@ -3,16 +3,7 @@ units microns
 snap internal
 cellname create col_load
 load col_load
-
-proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    label $name c $layer
-}
+source layout/shapes.tcl
 
 # LOAD
 # Eight W=8 L=2 gates on one diffusion, sources (VDDA) at both ends.

@@ -6,21 +6,7 @@ foreach leaf {pixel col_load dds} {
 }
 cellname create core
 load core
-
-proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc cut {layer x y} {
-    set half [dict get {v1 0.13 v2 0.14} $layer]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    label $name c $layer
-}
+source layout/shapes.tcl
 
 # PLACEMENT
 # The pixels are mirrored about their shared select well, 1.5 um clear of the load's MIM.

@@ -3,21 +3,7 @@ units microns
 snap internal
 cellname create dds
 load dds
-
-proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc cut {layer x y} {
-    set half [dict get {pc 0.085 mcon 0.085 v1 0.13 v2 0.14 v3 0.16} $layer]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    label $name c $layer
-}
+source layout/shapes.tcl
 
 # A gate from its channel to a pad on a control track at height y
 proc gate {x bottom top y} {
