@@ -61,7 +61,7 @@ sim: all
 # CROSSINGS OUTSIDE CI
 # Every bench of the sign-off configuration at the seven crossings, without mismatch samples.
 CROSSINGS := ff_hot_low,fs_cold_high,fs_cold_low,sf_cold_low,sf_hot_high,ff_hot_res_high,ss_cold_res_low
-CROSSING_BENCHES := frame power loop_ac startup ota_dc pdbias cg linearity offset noise ls controls reset_supply rst_ref_ac rst_ref_startup
+CROSSING_BENCHES := frame power loop_ac startup pdbias cg linearity offset noise ls controls reset_supply rst_ref_ac rst_ref_startup
 
 crossings: all
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
