@@ -30,3 +30,13 @@ The pdbias runs with 20 mismatch samples at tt now give pd_bias_mv from -54.1 to
 
 The gain is still short of 60 dB at every corner, the floor of 0.15 V is not met by any measure, and PDREP at ss process and 70 C is 3.2 mV against 2 mV. A gain-boosted output cascode, or a loop whose OTA output sits above VCONT with a level shift, is what remains.
 
+
+## Attempts 3 to 5, not in this design
+
+Three more attempts were made on a copy of the OTA, on the schematic, with an open-loop bench of the OTA alone at the loop's own VCONT.
+
+3. PMOS cascodes of the top mirror from L 2 um to L 8 um. At L 2 um the kit's impact ionization draws about 1% of the drain current at 1.3 V (1.05 nA of 97 nA at ss_cold), which cuts the PMOS side's output resistance about 15 times and explains the ss_cold gain that the note above could not. The OTA's gain at ss_cold rose from 43.6 dB to 70.0 dB and PDREP at ss and 70 C fell from 2.86 mV to 0.21 mV. The gain at 70 C did not move.
+4. Folding sinks back to ten times an input device, a gain-boost amplifier on each NMOS cascode gate with 0.2 pF of compensation, and the PMOS cascodes in their own wells. The loop gain reached 70.5 to 78.9 dB, but the startup bench did not finish in 6 minutes at tt and ss_cold.
+5. As 4, with switches that tie the cascode gates to their old bias while the slew boost is on, 55 fF of boost compensation, a wider top mirror (W 32 um), the PMOS cascodes at W 16 um, L 4 um with their bodies on VDDA, and repeated boost units. The OTA's gain at the loop's VCONT was 65.1 to 89.3 dB over the three corners and seven crossings, loop_ac's phase margin 81.0 to 83.5 deg and unity gain 94 to 123 Hz, PDREP at 70 C within 0.04 mV, settle_ms at most 14.6 ms and bias_start_ms at most 0.77 ms. Its floor, taken as the lowest output within 6 dB of the peak gain, was 0.32 to 0.33 V at 70 C, 112 mV above VCONT at sf, 70 C, 3.6 V, so the 0.15 V floor stays out of reach without a second boost stage. In a 20-sample pdbias run at tt, pd_bias reached 68.1 mV and PDREP 18.2 mV, because a sink's mismatch now reads ten times larger at the input.
+
+Attempt 5 is not in this design. In its clean-clone CI run one pdbias mismatch sample (tt, 0 C, sample 7) did not finish within its 2-minute time-out, and in its crossing run the noise bench stopped at fs, 0 C, 3.0 V, whose re-solved operating point after the switches open depends on the netlist's order. Both need mending before the boosted OTA can replace the present one.
