@@ -27,18 +27,16 @@ cadc_r adc_r 0 0.5p
 .save v(vdda) v(vddd) v(valid) v(adc_s) v(adc_r) v(outs) v(outr) v(fd0) v(fd1) v(fd2) v(fd3) v(vrst) v(rst0) v(rst1) v(rst2) v(rst3)
 + v(shs) v(shr) v(vcont) v(pdrep) v(pd0) v(pd1)
 
-* SOLVER
-* KLU gives the same figures as the default solver and shortens this run by about a fifth.
-.options klu
-
 .control
 tran 50n 244u
-* Every measure starts at -1 and is checked, because a failed measure keeps its old value.
+
 * The frame starts from the operating point with the loop and the reset reference settled.
 if abs(v(pdrep)[0]) > 0.005 | v(vrst)[0] < 1.3 | v(vrst)[0] > 1.7
   echo "error: the run did not start from the settled loop and reference"
   quit 1
 end
+
+* Every measure starts at -1 and is checked, because a failed measure keeps its old value.
 let threshold = v(vddd)[0] / 2
 let mid = v(vdda)[0] / 2
 let q = 1.602177e-19

@@ -8,8 +8,6 @@ cload_r outr 0 0.5p
 
 .save v(vdda) v(vddd) i(vdda_source) i(vddd_source) v(rst1)
 
-* SOLVER
-.options klu
 
 .control
 * The second row of the flush frame is averaged, so every block is in its reading state.

@@ -36,6 +36,10 @@ ipd1 pd1 0 {ipd_low}
 ipd3 pd3 0 {ipd_high}
 irep pdrep 0 5p
 
+* SOLVER
+* KLU gives the same figures as the default solver and shortens the frame run by about a fifth.
+.options klu
+
 * SOLVER GUESSES
 * Without them the operating point failed at sf, 0 C, 3.0 V, and the transient op that stood in for it
 * left the loop and the reset reference far from their settled levels. They only seed the solution.
