@@ -29,8 +29,9 @@ schematics.
 
 ## Results
 
-Every figure below comes from the CI run of commit 2a74b5f (`.ci/run` on a clean clone with an
-empty HOME, both configurations), which gave the same figures as the run of commit dd1a46d, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and
+Every figure below comes from the CI run of commit 01e9dff (`.ci/run` on a clean clone with an
+empty HOME, both configurations), which gave the same figures as the runs of commits dd1a46d and
+2a74b5f, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and
 ff_hot (ff, 3.6 V, 70 C). Rows with temperatures also run each corner at 0 and 70 C. "Worst" is
 the figure nearest its limit, and the corner where it occurred. The netlist column says what the
 bench simulates: "drawn" means the extracted layouts of pixel, col_load and dds with every other
@@ -115,9 +116,9 @@ prints.
 | `make test` | the sequencer's self-checking testbench in Icarus |
 | `make check` | the tests, then `signoff run` on each configuration |
 
-`.ci/run` took 432 s (commit dd1a46d) and 498 s (commit 2a74b5f) of wall time on 8 cores for the
-whole check on a clean clone with an empty HOME, every bench of a configuration running at once,
-while other simulation jobs of one to two cores ran on the machine. The slowest bench is frame: one run took 121 to 125 s
+`.ci/run` took 423 s of wall time on 8 cores for the whole check on a clean clone with an empty
+HOME (commit 01e9dff, nothing else running), every bench of a configuration running at once.
+Earlier runs with other simulation jobs beside them took 432 s and 498 s. The slowest bench is frame: one run took 121 to 125 s
 alone at each of the three corners, and up to 142 s with other simulations running beside it. Each bench's time-out (`minutes`) is at least four times
 its single run.
 
