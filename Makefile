@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout frame sim crossings check test clean
+.PHONY: all netlists rtl layout frame sim crossings check test clean flow model-params model-records
 
 all: netlists rtl layout
 
@@ -29,9 +29,19 @@ build/rtl/sequencer_bench.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -P sequencer.SETTLE_CYCLES=20 -o $@ $<
 
-build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	tclsh flow/flow.tcl
+
+# MODEL PARAMETERS AND RECORDS
+# The sequencer's testbench reads the typical corner's parameters, committed as model/params_tt.txt.
+model-params: all
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-params
+	cp build/model-params/spec/model/tt/params.txt model/params_tt.txt
+
+# The photon-transfer record takes 256 reads a level, too long for the sign-off run.
+model-records: all
+	MODEL_PTC_READS=256 signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out build/records/model
 
 # LAYOUT
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -70,8 +80,10 @@ crossings: all
 check: all test
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
-test: build/rtl/sequencer_tb.vvp
-	vvp -n $<
+test:
+	tclsh tests/model_test.tcl
+	tclsh tests/flow_test.tcl
+	tclsh tb/seq.tcl +strict
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,101 @@
+model block: photodiode bias law, its conductance and capacitance, on the common-gate loop
+.include $ROOT/spice/loop.spice
+.include $ROOT/spice/array_loads.spice
+.include $ROOT/benches/photodiode.spice
+
+* LOOP AND GATE LINE
+vdd VDDA 0 {vdd}
+xloop PDREP VCONT VBP VBN VDDA 0 loop
+xgate_line VCONT FAR 0 gate_line
+xbias_lines VBP VBN VDDA 0 bias_lines
+irep PDREP 0 5p
+
+* PIXELS AT FIVE PHOTOCURRENTS
+* Reset is held on, so every FD sits at vfd, and the rows are selected onto a column load.
+* Each PD also carries a zero-DC AC current for its conductance and capacitance.
+vfd FD 0 0.8
+vrst_gate RST 0 {vdd}
+vsel SEL_B 0 0
+xload COL VBP VDDA col_load
+xpix1 PD1 FD FAR RST SEL_B FD COL VDDA 0 pixel
+xpix2 PD2 FD FAR RST SEL_B FD COL VDDA 0 pixel
+xpix3 PD3 FD FAR RST SEL_B FD COL VDDA 0 pixel
+xpix4 PD4 FD FAR RST SEL_B FD COL VDDA 0 pixel
+xpix5 PD5 FD FAR RST SEL_B FD COL VDDA 0 pixel
+xpd1 PD1 0 photodiode
+xpd2 PD2 0 photodiode
+xpd3 PD3 0 photodiode
+xpd4 PD4 0 photodiode
+xpd5 PD5 0 photodiode
+ipd1 PD1 0 dc 1p
+ipd2 PD2 0 dc 2p
+ipd3 PD3 0 dc 4.5p
+ipd4 PD4 0 dc 10p
+ipd5 PD5 0 dc 20p
+iac1 0 PD1 dc 0 ac 1
+iac2 0 PD2 dc 0 ac 1
+iac3 0 PD3 dc 0 ac 1
+iac4 0 PD4 dc 0 ac 1
+iac5 0 PD5 dc 0 ac 1
+
+* FORWARD JUNCTION
+* A separate photodiode swept forward gives the clamp that an over-exposed pixel reaches.
+xpd_forward PDF 0 photodiode
+vforward PDF 0 0
+
+.control
+save v(PD1) v(PD2) v(PD3) v(PD4) v(PD5) v(VCONT) v(PDREP) i(vforward)
+op
+let vcont = v(VCONT)
+let pdrep = v(PDREP)
+echo "vcont_v = $&vcont"
+echo "pdrep_v = $&pdrep"
+let v1 = v(PD1)
+let v2 = v(PD2)
+let v3 = v(PD3)
+let v4 = v(PD4)
+let v5 = v(PD5)
+echo "pd_1_v = $&v1"
+echo "pd_2_v = $&v2"
+echo "pd_3_v = $&v3"
+echo "pd_4_v = $&v4"
+echo "pd_5_v = $&v5"
+
+* CONDUCTANCE AND CAPACITANCE AT 10 KHZ
+ac lin 1 10k 10k
+let y1 = 1/v(PD1)
+let y2 = 1/v(PD2)
+let y3 = 1/v(PD3)
+let y4 = 1/v(PD4)
+let y5 = 1/v(PD5)
+let w = 2*pi*frequency
+let g1 = real(y1)
+let g2 = real(y2)
+let g3 = real(y3)
+let g4 = real(y4)
+let g5 = real(y5)
+let c1 = real(imag(y1)/w)
+let c2 = real(imag(y2)/w)
+let c3 = real(imag(y3)/w)
+let c4 = real(imag(y4)/w)
+let c5 = real(imag(y5)/w)
+echo "g_pd_1_s = $&g1"
+echo "g_pd_2_s = $&g2"
+echo "g_pd_3_s = $&g3"
+echo "g_pd_4_s = $&g4"
+echo "g_pd_5_s = $&g5"
+echo "c_pd_1_f = $&c1"
+echo "c_pd_2_f = $&c2"
+echo "c_pd_3_f = $&c3"
+echo "c_pd_4_f = $&c4"
+echo "c_pd_5_f = $&c5"
+
+* DRAIN DEPENDENCE
+dc vfd 1.4 0.2 -0.05
+wrdata pd_drain.data v(PD1) v(PD3) v(PD5)
+
+* FORWARD CLAMP
+dc vforward 0 -0.7 -0.01
+wrdata pd_forward.data i(vforward)
+.endc
+.end
