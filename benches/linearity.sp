@@ -181,6 +181,14 @@ echo "slope_uv_per_e = $&slope_uv"
 echo "fd_top_v = $&top"
 echo "fd_bottom_v = $&bottom"
 echo "fd_span_v = $&span"
+let point = 0
+while point < 8
+  let point_e = electrons[point]
+  let point_mv = 1000*outputs[point]
+  echo "exposure_e_$&point = $&point_e"
+  echo "output_mv_$&point = $&point_mv"
+  let point = point + 1
+end
 if abs(pd_high) >= abs(pd_low)
   let pd_worst = 1000*pd_high
 else
