@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout frame sim crossings check test clean flow model-params model-records
+.PHONY: all netlists rtl layout frame sim crossings check test clean flow model-params model-records noise-weighting
 
 all: netlists rtl layout
 
@@ -75,6 +75,10 @@ CROSSING_BENCHES := frame power loop_ac startup pdbias cg linearity offset noise
 
 crossings: all
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+# WEIGHTING CHECK OUTSIDE CI
+noise-weighting: all
+	signoff sim signoff/checks/noise_weighting.toml noise_weighting --corner tt --samples 0 --out build/signoff/noise_weighting
 
 # WHOLE CHECK
 check: all test

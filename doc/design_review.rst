@@ -198,7 +198,7 @@ Review of the first circuit
      - medium
      - Weight the PD-node spectrum over each photocurrent's own integration, print the sqrt(2) bound apart and the term by source, add VRST's sampled noise.
      - noise at every corner and both temperature ends, a seeded transient check recorded in a note.
-     - Open. Not built yet (listed as read-noise-estimate).
+     - Closed. noise weights the far-end spectrum through each PD's transfer over the 75.5 us frame and over each photocurrent's longest integration (3.03 ms at 1 pA to 152 us at 20 pA), prints the sqrt(2) bound and the term by source, and adds VRST's noise sampled at two resets. The worst gate-line case is 1 pA over 3.03 ms, 8.4 to 9.5 e- at the corners and temperature ends, 99% of it replica shot noise, and read noise is 11.06 to 11.99 e- (noise bench runs of the netlists of commit 3d9fe4b, note noise-method). A seeded transient with a trrandom source on the gate line agreed with the weighting within 1.3 standard errors at 1 and 20 pA (note noise-weighting).
    * - T6
      - The second buffer's p-well to deep n-well junctions were left out, because adding the kit's diode broke the operating point.
      - medium

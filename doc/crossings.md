@@ -22,7 +22,9 @@ time on 8 cores, results in build/signoff/crossings).
 
 Every locked row and every project row was met at every crossing, at 0 and 70 C where the row
 asks for both. The read-noise stretch row (12 e-) is missed at three crossings. Each cell below is
-the figure nearest its limit over the temperatures run at that crossing.
+the figure nearest its limit over the temperatures run at that crossing. The noise row comes from a
+later run of the noise bench alone at the same crossings, after it was weighted over each
+integration (finding T5), on the netlists of commit 3d9fe4b.
 
 | figure | ff_hot_low | fs_cold_high | fs_cold_low | sf_cold_low | sf_hot_high | ff_hot_res_high | ss_cold_res_low |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +43,7 @@ the figure nearest its limit over the temperatures run at that crossing.
 | cg.vrst_residual_mv | 0.073 | 0.028 | 0.034 | 0.049 | 0.055 | 0.078 | 0.031 |
 | linearity.inl_pct | 0.436 | 0.462 | 0.454 | 0.36 | 0.439 | 0.465 | 0.46 |
 | offset.offset_mv | -0.039 | -0.288 | -0.191 | 0.36 | -0.245 | 0.014 | -0.393 |
-| noise.read_noise_e | 11.3 | 14.6 | 14.2 | 10.8 | 11.1 | 11 | 15.1 |
+| noise.read_noise_e | 10.7 | 12.9 | 12.5 | 10.9 | 11.1 | 10.5 | 13.6 |
 | reset_supply.fd_reset_level_v | 1.3 | 1.29 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 |
 | reset_supply.reset_supply_sensitivity_v_per_v | -0.0127 | -0.00645 | -0.0293 | -0.0163 | -0.00654 | -0.00566 | -0.0273 |
 | rst_ref_ac.pm_deg | 89.6 | 89.5 | 90 | 89.8 | 89.5 | 89.6 | 89.8 |
@@ -58,7 +60,7 @@ the figure nearest its limit over the temperatures run at that crossing.
   fast corners at 70 C. The photodiode bias still holds within 50.8 mV, but the OTA's gain and floor
   budgets are missed (pending, ota-gain and ota-floor).
 - PDREP reaches 2.55 mV at ss_cold_res_low at 70 C, over its 2 mV budget (pending, pdrep-error).
-- Read noise is highest at fs_cold and ss_cold_res_low (14.2 to 15.1 e-), within the 20 e- row and
-  over the 12 e- stretch row.
+- Read noise is highest at fs_cold and ss_cold_res_low (12.5 to 13.6 e-), within the 20 e- row and
+  over the 12 e- stretch row. The gate line's replica shot noise is 10 to 11 e- of it there.
 
 The mismatch rows (pd_bias_mismatch, column_offset) were not run at the crossings.

@@ -35,4 +35,6 @@ Each note records one design failure met while building the column, with its cau
 | noise-method | how the read-noise estimate is made |
 | noise-ngspice-plots | ngspice traps in the noise deck |
 | noise-drawn-names | the noise bench without device names inside drawn leaves |
-| noise-stretch | why read noise misses the 12 e- stretch row |
+| noise-stretch | read noise against the 12 e- stretch row, and where it is still missed |
+| noise-weighting | the seeded transient check of the gate-line weighting |
+| model-fd-capacitance | the FD capacitance that the model integrates on, and other failures met building the model |

@@ -42,7 +42,7 @@ The cg testbench on the same configuration gives a VRST residual of 0.045 mV at 
 
 ## Noise
 
-The two samples of a pair take VRST at resets one frame (80 us) apart, so VRST's noise enters a pair weighted by 2(1 - cos 2 pi f T). Above the loop's f_u that noise is the amplifier's output current noise integrated on G. In a scratch .noise deck of the cell at tt with the first sizing, 7.3 pF on G gave 146 uV and 14.6 pF gave 78 uV, so G carries 14.6 pF. rst_ref_ac now prints 69 uV at tt, 49 uV at ss_cold and 99 uV at ff_hot, and 52 to 89 uV at the crossings, which is 1.3 e-, 0.9 e- and 1.9 e- at the FD's 52.7 uV/e-. This term is not yet in the noise testbench's estimate.
+The two samples of a pair take VRST at resets one frame (80 us) apart, so VRST's noise enters a pair weighted by 2(1 - cos 2 pi f T). Above the loop's f_u that noise is the amplifier's output current noise integrated on G. In a scratch .noise deck of the cell at tt with the first sizing, 7.3 pF on G gave 146 uV and 14.6 pF gave 78 uV, so G carries 14.6 pF. rst_ref_ac now prints 69 uV at tt, 49 uV at ss_cold and 99 uV at ff_hot, and 52 to 89 uV at the crossings, which is 1.3 e-, 0.9 e- and 1.9 e- at the FD's 52.7 uV/e-. The noise testbench now counts this term as vrst_e (note noise-method).
 
 ## Mismatch
 

@@ -13,3 +13,9 @@ The input source of a noise run must have an AC value, or the run is aborted wit
 Vectors made with `let` belong to the current plot and vanish from view when the plot changes. The bench passes numbers between plots as variables (`set name = $&vector`).
 
 The sign-off tool runs ngspice in its hsa compatibility mode. The same generated deck run by hand in plain ngspice at ff and 70 °C settled PDREP at 38 mV and the bench stopped on its settling check, while under the tool the same deck passes that check. Hand runs of these decks need `set ngbehavior=hsa` in a `.spiceinit`.
+
+Once the array's VRST load was in the noise bench, the operating point of its switch-open state at tt and 0 °C failed the direct Newton attempt, then dynamic gmin, true gmin and source stepping. The transient operating point that ngspice falls back on reported success with the bias block off, and COL came out 0.14 V away. With `option noopiter`, which skips the direct attempt and steps gmin from the start, the same state converges, and so do all the other runs with figures unchanged to 1e-4. The bench sets it for every operating point and keeps the check on COL.
+
+With a start that is not a power of ten, `ac dec` and `noise dec` with the same arguments give the same number of points but not the same frequencies near the stop (10 MHz against 9.93 MHz from 30 Hz at 50 points a decade). The bench starts its grid at 0.1 Hz and stops if the AC and noise grids differ at any point.
+
+A variable's name runs on through characters such as `-`, so `$points-1` reads a variable named `points-1`. Spaces around the operator avoid it (`$points - 1`), and `{$name}` keeps a variable apart from the dots of a vector name.

@@ -1,38 +1,35 @@
-# Read noise over the 12 e- stretch
+# Read noise against the 12 e- stretch
 
-Read noise from the noise bench is 12.3 to 15.1 e- rms over tt, ss_cold and ff_hot at 0 and 70 °C. It meets the 20 e- limit and misses the 12 e- stretch in every run. The gate-line term is the largest (9.7 to 12.5 e-), and the column-line term is next (6.1 to 7.2 e-). The sampled pairs and the second buffer give 2.2 to 3.2 e- each, close to the plan's budget.
+Read noise from the noise bench is 11.06 to 11.99 e- rms over tt, ss_cold and ff_hot at 0 and 70 °C (schematic loop, rst_ref and buf2 with the extracted pixel, col_load and dds, run build/hnoise/dev6). It meets the 20 e- limit and the 12 e- stretch row in every one of those runs, the stretch by only 0.01 e- at ss_cold and 70 °C. The estimate now weights the gate line over each integration and counts VRST's sampled noise, as the note on the read-noise estimate describes.
+
+Once outside CI, the same bench was run at the seven crossings with both temperature ends (run build/hnoise/cross). The stretch is missed at three of them:
+
+| crossing | temp (°C) | read_noise_e | gate_line_e | vrst_e |
+|---|---|---|---|---|
+| fs, 3.6 V, 1.62 V | 0 | 12.1 | 10.2 | 4.09 |
+| fs, 3.6 V, 1.62 V | 70 | 12.9 | 10.5 | 4.36 |
+| fs, 3.0 V | 70 | 12.5 | 10.1 | 4.34 |
+| ss, 3.0 V, low res and cap | 0 | 12.7 | 10.5 | 4.42 |
+| ss, 3.0 V, low res and cap | 70 | 13.6 | 11.0 | 4.70 |
+
+The other crossing runs read 10.1 to 11.7 e-. The 20 e- limit is met at every crossing.
+
+## Terms
+
+At the sign-off corners the gate line is the largest term (8.4 to 9.5 e-), then VRST (4.3 to 5.2 e-), then the column line (3.3 to 3.9 e-). The sampled pairs and the second buffer give 2.2 to 2.9 e- each, close to the plan's budget.
 
 ## Gate line
 
-The plan budgets 8 e- at 70 °C from 7.5 uV/√Hz at the PD and C_PD ≤ 7 fF. Both figures come out higher.
+The worst case is always the 1 pA pixel over its own longest integration (3.03 ms), where the weighted term is 0.90 to 0.95 of its √2·C_PD limit. Over the four-row frame the term is under 1.1 e- at every photocurrent. The replica's shot noise (IREP and the replica CG with its added share of 2qI) is 99% of the term's power. The OTA gives 0.7 to 0.9 e-, the bias block about 0.1 e- and the line's resistance 0.05 e-.
 
-The PD-node density below the loop's unity gain is about 10.5 uV/√Hz at tt. The replica now carries two full shot sources, IREP's own and the replica CG's, which is √2 above one source alone. A breakdown of the tt run at 20 pA (a dump of the per-device spectra, read outside the bench) gives, in uV rms at the PD from 1 Hz to 10 MHz:
+The term misses the plan's 9 e- budget at ss_cold and 70 °C (9.50 e-), and at the crossings with fs and with low res and cap (up to 11.0 e-). C_PD is 7.4 to 9.3 fF at 1 pA and 8.8 to 10.9 fF at 20 pA, against the plan's 7.5 fF at 20 pA. The photodiode junction gives about 6 fF of it and the CG the rest.
 
-| source | uV rms |
-|---|---|
-| IREP shot noise (injected) | 88 |
-| replica CG, part of 2qI added | 80 |
-| replica CG, kit channel noise | 41 |
-| OTA, all devices | 29 |
-| gate line and bias | under 2 |
-| all but the pixel's CG | 127 |
+The replica's noise density at VCONT is set by IREP, which the bench supplies, through the replica CG's weak-inversion g_m. What the gate line moves onto a PD therefore scales with the loop's unity gain, which the plan holds at 80 to 140 Hz for settling, and with C_PD, which belongs to the drawn pixel.
 
-C_PD measured with the CG source is 8.2 to 9.7 fF at tt and up to 10.7 fF at ss_cold. The photodiode junction gives about 6 fF and the CG source the rest, which grows with photocurrent.
+## VRST
 
-## Column line
+`vrst_e` takes the pair's two resets as independent. VRST's spectrum is mostly the reference's flicker noise, so this counts noise down to the grid's 0.1 Hz start that a pair's own difference cancels. Weighted over the interval between the two resets, VRST gives 3.2 to 4.2 e- (`vrst_pair_e`). Counted that way, read noise would be 10.6 to 11.7 e- at the sign-off corners.
 
-Most of the column-line term is bias noise. VBP from the loop's bias block sets the column load's current, and the load mirrors the bias core's noise onto COL with a gain of about eight. The weighted noise at CS1 at tt, in uV rms, splits as follows:
+## Attempts
 
-| source | uV rms |
-|---|---|
-| bias block (diode, poly resistors, core devices) | 288 |
-| pixel follower | 156 |
-| second-buffer follower and sinks, through the follower's gate | 66 |
-| column load devices | 52 |
-| total with the sampling switches removed | 339 |
-
-The bench gives VBP the load of one column. A 20 pF capacitor on VBP, as a stand-in for the load gates of a full row of columns, lowered column_line_e from 6.47 to 3.53 e- and read_noise_e from 13.42 to 12.28 e- at tt. This was a single scratch run and is not part of the bench.
-
-## What would close it
-
-A filter or the array's real load on VBP removes most of the column-line term. The gate-line term needs C_PD back near 7 fF or less of the loop's noise reaching the PD, which means a lower unity gain or a replica with more current. The pixel and loop sizes are still being adjusted, so the bench should be rerun once they settle.
+The stretch row is met at every sign-off corner and temperature end, so no design change was tried. The crossing misses above are listed and not mended.
