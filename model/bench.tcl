@@ -62,6 +62,7 @@ foreach k {1 2 3 4 5} {
     lappend capacitance [analysis::figure $pd c_pd_${k}_f]
 }
 lassign [analysis::bias_law $currents $bias] pd_v0 pd_slope
+lassign [analysis::polyfit $bias $capacitance 1] cpd_0 cpd_1
 set drain {}
 foreach row [analysis::columns [file join $dir pd_drain.data]] {
     lassign $row sweep - - v_pd
@@ -127,7 +128,8 @@ foreach {name value} [list \
         select_step_v [analysis::figure $fd select_step_v] \
         cfd_0 [lindex $capacitance_fd 0] cfd_1 [lindex $capacitance_fd 1] cfd_2 [lindex $capacitance_fd 2] \
         dark_70us_v $dark_short dark_per_decade_v $dark_decade \
-        pd_v0 $pd_v0 pd_slope_v $pd_slope pd_drain $pd_drain cpd_f [lindex $capacitance 2] \
+        pd_v0 $pd_v0 pd_slope_v $pd_slope pd_drain $pd_drain cpd_0 $cpd_0 cpd_1 $cpd_1 \
+        cpd_low_v [tcl::mathfunc::min {*}$bias] cpd_high_v [tcl::mathfunc::max {*}$bias] \
         junction_is_a $junction_is junction_n $junction_n \
         follower_0 [lindex $follower 0] follower_1 [lindex $follower 1] follower_2 [lindex $follower 2] \
         follower_3 [lindex $follower 3] fd_floor_v $fd_floor \

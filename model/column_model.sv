@@ -24,7 +24,9 @@ module column_model #(
     real vrst_v, fd_reset_v, select_step_v;
     real cfd [3];
     real dark_70us_v, dark_per_decade_v;
-    real pd_v0, pd_slope_v, pd_drain, cpd_f, junction_is_a, junction_n;
+    real pd_v0, pd_slope_v, pd_drain, junction_is_a, junction_n;
+    real cpd [2];
+    real cpd_low_v, cpd_high_v;
     real follower [4];
     real fd_floor_v;
     real s1_a, s1_b, r1_a;
@@ -33,17 +35,17 @@ module column_model #(
     real c_s1_f, c_s2_f;
     real chain_noise_e;
 
-    localparam int COUNT = 31;
+    localparam int COUNT = 34;
     bit [COUNT-1:0] seen;
     string path;
 
     string names [COUNT] = '{
         "temperature_k", "vrst_v", "fd_reset_v", "select_step_v", "cfd_0", "cfd_1",
         "cfd_2", "dark_70us_v", "dark_per_decade_v", "pd_v0", "pd_slope_v", "pd_drain",
-        "cpd_f", "junction_is_a", "junction_n", "follower_0", "follower_1", "follower_2",
-        "follower_3", "fd_floor_v", "s1_a", "s1_b", "r1_a", "buffer_0",
-        "buffer_1", "buffer_2", "r2_d", "c_s1_f", "c_s2_f", "chain_noise_e",
-        "vcont_v"
+        "cpd_0", "cpd_1", "cpd_low_v", "cpd_high_v", "junction_is_a", "junction_n", "follower_0", "follower_1",
+        "follower_2", "follower_3", "fd_floor_v", "s1_a", "s1_b", "r1_a",
+        "buffer_0", "buffer_1", "buffer_2", "r2_d", "c_s1_f", "c_s2_f",
+        "chain_noise_e", "vcont_v"
     };
 
     task automatic set_parameter(input string key, input real value);
@@ -65,24 +67,27 @@ module column_model #(
             9: pd_v0 = value;
             10: pd_slope_v = value;
             11: pd_drain = value;
-            12: cpd_f = value;
-            13: junction_is_a = value;
-            14: junction_n = value;
-            15: follower[0] = value;
-            16: follower[1] = value;
-            17: follower[2] = value;
-            18: follower[3] = value;
-            19: fd_floor_v = value;
-            20: s1_a = value;
-            21: s1_b = value;
-            22: r1_a = value;
-            23: buffer[0] = value;
-            24: buffer[1] = value;
-            25: buffer[2] = value;
-            26: r2_d = value;
-            27: c_s1_f = value;
-            28: c_s2_f = value;
-            29: chain_noise_e = value;
+            12: cpd[0] = value;
+            13: cpd[1] = value;
+            14: cpd_low_v = value;
+            15: cpd_high_v = value;
+            16: junction_is_a = value;
+            17: junction_n = value;
+            18: follower[0] = value;
+            19: follower[1] = value;
+            20: follower[2] = value;
+            21: follower[3] = value;
+            22: fd_floor_v = value;
+            23: s1_a = value;
+            24: s1_b = value;
+            25: r1_a = value;
+            26: buffer[0] = value;
+            27: buffer[1] = value;
+            28: buffer[2] = value;
+            29: r2_d = value;
+            30: c_s1_f = value;
+            31: c_s2_f = value;
+            32: chain_noise_e = value;
             default: ;  // vcont_v is recorded, not used: the bias law already holds the loop's VCONT
         endcase
     endtask
@@ -133,6 +138,13 @@ module column_model #(
     task automatic set_photocurrent(input int pixel, input real current);
         photocurrent[pixel] = current;
     endtask
+
+    // PD capacitance as a line in V_PD, held at the ends of the measured bias range
+    function automatic real c_pd(input real v);
+        if (v < cpd_low_v) v = cpd_low_v;
+        if (v > cpd_high_v) v = cpd_high_v;
+        return cpd[0] + cpd[1] * v;
+    endfunction
 
     // FD capacitance at its own voltage, as a selected row sees it
     function automatic real c_fd(input real v);
@@ -219,7 +231,7 @@ module column_model #(
                 if (cg > 0.0) cg = cg + gauss() * $sqrt(Q * cg / dt);
             end
             c_node = c_fd(v_fd[i]);
-            a11 = cpd_f + dt * (g_source + g_junction);
+            a11 = c_pd(v_pd[i]) + dt * (g_source + g_junction);
             a12 = -dt * g_drain;
             b1 = dt * (cg + junction - current);
             if (rst[i]) begin

@@ -57,7 +57,7 @@ module model_tb;
     real lag_from [5]  = '{0.0, 4e-12, 4e-12, 20e-12, 4e-12};
     real lag_to [5]    = '{4e-12, 0.0, 20e-12, 4e-12, 100e-12};
     bit  lag_pulse [5] = '{0, 0, 0, 0, 1};
-    int  lag_preroll [5] = '{50, 12, 12, 12, 12};
+    int  lag_preroll [5] = '{12, 12, 12, 12, 12};
 
     string mode;
     real   current, integration, electrons;
@@ -118,14 +118,14 @@ module model_tb;
             end
         end
 
-        // LAG: 80 us frames before and after each photocurrent step
+        // LAG: 80 us frames, twelve before and forty after each photocurrent step
         // The step comes at the RST fall that starts frame 0, and a pulse lasts that frame alone.
         if (mode == "lag") begin
             foreach (lag_from[c]) begin
                 photocurrent(0, lag_from[c]);
                 settle(0);
                 read_slot(0);
-                for (int frame = -lag_preroll[c]; frame < 12; frame++) begin
+                for (int frame = -lag_preroll[c]; frame < 40; frame++) begin
                     wait_integration(75.5);
                     if (frame == -1)
                         read_slot(0, lag_to[c]);
