@@ -47,9 +47,10 @@ set fd [analysis::figures $log]
 set fd_top [analysis::figure $fd fd_reset_v]
 set ramp [analysis::columns [file join $dir fd_ramp.data]]
 set capacitance_fd [analysis::ramp_capacitance $ramp 2.5e-6 890e-6 [analysis::figure $fd ramp_current_a] \
-    [expr {$fd_top - 1.15}] [expr {$fd_top + 0.05}]]
+    [expr {$fd_top - 1.0}] [expr {$fd_top + 0.05}]]
 set dark_short [analysis::figure $fd dark_cycle_70us_v]
-set dark_decade [expr {([analysis::figure $fd dark_cycle_390us_v] - $dark_short) / log10(390.0 / 70.0)}]
+set dark_rate [expr {([analysis::figure $fd dark_cycle_390us_v] - $dark_short) / 320e-6}]
+set dark_offset [expr {$dark_short - $dark_rate * 70e-6}]
 
 # PHOTODIODE
 set log [spice model_photodiode]
@@ -127,7 +128,7 @@ foreach {name value} [list \
         temperature_k $kelvin vrst_v [analysis::figure $fd vrst_v] fd_reset_v $fd_top \
         select_step_v [analysis::figure $fd select_step_v] \
         cfd_0 [lindex $capacitance_fd 0] cfd_1 [lindex $capacitance_fd 1] cfd_2 [lindex $capacitance_fd 2] \
-        dark_70us_v $dark_short dark_per_decade_v $dark_decade \
+        dark_offset_v $dark_offset dark_rate_v_per_s $dark_rate \
         pd_v0 $pd_v0 pd_slope_v $pd_slope pd_drain $pd_drain cpd_0 $cpd_0 cpd_1 $cpd_1 \
         cpd_low_v [tcl::mathfunc::min {*}$bias] cpd_high_v [tcl::mathfunc::max {*}$bias] \
         junction_is_a $junction_is junction_n $junction_n \

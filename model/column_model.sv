@@ -23,7 +23,7 @@ module column_model #(
     real temperature_k;
     real vrst_v, fd_reset_v, select_step_v;
     real cfd [3];
-    real dark_70us_v, dark_per_decade_v;
+    real dark_offset_v, dark_rate_v_per_s;
     real pd_v0, pd_slope_v, pd_drain, junction_is_a, junction_n;
     real cpd [2];
     real cpd_low_v, cpd_high_v;
@@ -41,7 +41,7 @@ module column_model #(
 
     string names [COUNT] = '{
         "temperature_k", "vrst_v", "fd_reset_v", "select_step_v", "cfd_0", "cfd_1",
-        "cfd_2", "dark_70us_v", "dark_per_decade_v", "pd_v0", "pd_slope_v", "pd_drain",
+        "cfd_2", "dark_offset_v", "dark_rate_v_per_s", "pd_v0", "pd_slope_v", "pd_drain",
         "cpd_0", "cpd_1", "cpd_low_v", "cpd_high_v", "junction_is_a", "junction_n", "follower_0", "follower_1",
         "follower_2", "follower_3", "fd_floor_v", "s1_a", "s1_b", "r1_a",
         "buffer_0", "buffer_1", "buffer_2", "r2_d", "c_s1_f", "c_s2_f",
@@ -62,8 +62,8 @@ module column_model #(
             4: cfd[0] = value;
             5: cfd[1] = value;
             6: cfd[2] = value;
-            7: dark_70us_v = value;
-            8: dark_per_decade_v = value;
+            7: dark_offset_v = value;
+            8: dark_rate_v_per_s = value;
             9: pd_v0 = value;
             10: pd_slope_v = value;
             11: pd_drain = value;
@@ -253,8 +253,8 @@ module column_model #(
     // RESET RELEASE AND SELECT CYCLE
     // v_fd is the FD as its selected row reads it. A released row's FD sits higher by the select
     // step, less the follower's relaxation, which returns when the row is selected again, so only
-    // the common gate's drain sees the step. A select cycle leaves a small dark signal behind,
-    // logarithmic in the time the row was released.
+    // the common gate's drain sees the step. A select cycle leaves a small dark signal behind, an
+    // offset and a leakage in proportion to the time the row was released.
     for (genvar g = 0; g < 4; g++) begin : pixel_events
         always @(negedge rst[g])
             v_fd[g] = fd_reset_v + noise($sqrt(K * temperature_k / c_fd(fd_reset_v)));
@@ -262,7 +262,7 @@ module column_model #(
             released[g] = $realtime;
         always @(negedge sel_b[g])
             if (!rst[g] && $realtime > released[g])
-                v_fd[g] = v_fd[g] + dark_70us_v + dark_per_decade_v * $log10(($realtime - released[g]) / 70000.0);
+                v_fd[g] = v_fd[g] + dark_offset_v + dark_rate_v_per_s * ($realtime - released[g]) * 1e-9;
     end
 
     // SELECTED ROW ON THE COLUMN

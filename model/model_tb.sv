@@ -90,7 +90,7 @@ module model_tb;
             photocurrent(0, current);
             settle(0);
             for (int k = 0; k < 64; k++) begin
-                integration = 15.5 + 140.0 * k / 63.0;
+                integration = 15.5 + $floor(1400.0 * k / 63.0 + 0.5) / 10.0;  // on the model's 100 ns steps
                 read_slot(0);
                 wait_integration(integration);
                 read_slot(0);

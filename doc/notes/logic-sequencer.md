@@ -7,7 +7,7 @@ The sequencer (rtl/sequencer.sv) counts 200 clocks of 100 ns per row and four ro
 | port | direction | meaning |
 |---|---|---|
 | clk | in | 10 MHz readout clock |
-| rst_n | in | asynchronous reset, released synchronously by the next edge |
+| rst_n | in | asynchronous reset, active low. Its release must meet the flip-flops' recovery and removal to clk, so it should come from a register on clk (the flow times it as an input on clk) |
 | rst[3:0] | out | pixel reset of each row, active high |
 | sel_b[3:0] | out | row select, active low |
 | shs, shr | out | signal and reset sample onto C_S1 and C_R1 |

@@ -8,7 +8,7 @@ Tracing v(FD) in the cg testbench showed why the released FD is a poor place to 
 
 ## Fix
 
-The FD block run (benches/model_fd.sp) now integrates the pixel's own 4 pA through its common gate, with the row selected, down 1.15 V from the reset level. It uses a second, dark pixel for the reset level, the select step and the dark signal that a select cycle leaves behind. That signal is -0.31 mV after 70 us and -0.78 mV after 390 us at tt. In the model, the FD voltage is the one that a selected row reads, and only the common gate's drain sees the select step. With this run, the model's conversion gain is within 0.2% of the chain's at tt and ss_cold and within 1.0% at ff_hot (model bench at the three corners, with the code of commit 65016aa).
+The FD block run (benches/model_fd.sp) now integrates the pixel's own 4 pA through its common gate, with the row selected, down 1.15 V from the reset level. It uses a second, dark pixel for the reset level, the select step and the dark signal that a select cycle leaves behind. That signal is -0.31 mV after 70 us and -0.78 mV after 390 us at tt. The capacitance is fitted over the 1.0 V swing below the reset level, because below about 0.3 V the FD's fall slows. At ff_hot the apparent capacitance rises from 3.13 fF between 0.39 V and 0.29 V to 3.53 fF between 0.29 V and 0.19 V. We did not trace which device causes it. A fit down to 1.15 V had bent the whole curve and put the model's INL at 0.87% at ff_hot against the transistors' 0.41%. In the model, the FD voltage is the one that a selected row reads, and only the common gate's drain sees the select step. With this run, the model's conversion gain is within 0.2% of the chain's at tt and ss_cold and within 1.0% at ff_hot (model bench at the three corners, with the code of commit 65016aa).
 
 ## Other failures met while building the model
 
