@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout frame sim crossings check test clean flow model-params model-records noise-weighting
+.PHONY: all netlists rtl layout frame sim crossings check test clean flow model-params model-records noise-weighting plots plots-ci lag records
 
 all: netlists rtl layout
 
@@ -79,6 +79,25 @@ crossings: all
 # WEIGHTING CHECK OUTSIDE CI
 noise-weighting: all
 	signoff sim signoff/checks/noise_weighting.toml noise_weighting --corner tt --samples 0 --out build/signoff/noise_weighting
+
+# RECORDS OUTSIDE CI
+# Lag on transistors and the loop's datasheet curves into build/records (doc/lag.md, doc/loop-records.md).
+lag: all
+	tclsh scripts/records.tcl lag
+
+records: all
+	tclsh scripts/records.tcl loop
+
+# DATASHEET CURVES
+# make plots redraws the committed curves in doc/plots from the last sign-off run and the record
+# targets (records, lag, model-records). CI draws the curves that its own run feeds into build/plots.
+PLOTS_RUN ?= build/signoff/enamel_dusk
+
+plots:
+	tclsh doc/plots.tcl doc/plots $(PLOTS_RUN) build/records
+
+plots-ci:
+	tclsh doc/plots.tcl build/plots build/signoff/enamel_dusk build/records linearity noise_terms
 
 # WHOLE CHECK
 check: all test

@@ -74,7 +74,7 @@ First review
      - medium
      - Benches hold photocurrents constant and make exposures by integration time. The model carries the lag term.
      - cg and linearity use integration time. The lag record comes with the model.
-     - Closed for the benches. The model and its lag term are not built yet (pending).
+     - Closed. The model carries lag through the photodiode's charge balance, with the common gate's transcapacitance and the FD's clamp from block runs. Its first frame after a 4 to 20 pA step reads 3,159 e- short at tt against 3,109 e- on transistors (model bench and lag records, doc/model.md and doc/lag.md).
    * - R9
      - A level shifter sized at ss_cold sticks at fs, 0 C, 3.6 V with 1.62 V, and the slowest PMOS at sf, 0 C, 3.0 V eats the column headroom.
      - high
@@ -128,7 +128,7 @@ First review
      - low
      - A property of the technique at a fixed replica current, kept visible in the model and the datasheet.
      - The model's lag record, and a recorded transistor run of each step.
-     - Open. Comes with the model. Listed as lag-records.
+     - Closed. The lag records (make lag, doc/lag.md) ran every step at tt, ss_cold and ff_hot on the extracted pixel. Dark to 4 pA settles in 7 to 10 frames, and steps into darkness still read 22 to 39 e- after 60 frames. The model's lag cases match them within 11% (doc/model.md), and the datasheet gives them.
 
 Second review
 -------------

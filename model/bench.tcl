@@ -58,12 +58,15 @@ set pd [analysis::figures $log]
 set currents {1e-12 2e-12 4.5e-12 10e-12 20e-12}
 set bias {}
 set capacitance {}
+set transcapacitance {}
 foreach k {1 2 3 4 5} {
     lappend bias [analysis::figure $pd pd_${k}_v]
     lappend capacitance [analysis::figure $pd c_pd_${k}_f]
+    lappend transcapacitance [analysis::figure $pd c_x_${k}_f]
 }
 lassign [analysis::bias_law $currents $bias] pd_v0 pd_slope
 lassign [analysis::polyfit $bias $capacitance 1] cpd_0 cpd_1
+lassign [analysis::polyfit $bias $transcapacitance 1] cx_0 cx_1
 set drain {}
 foreach row [analysis::columns [file join $dir pd_drain.data]] {
     lassign $row sweep - - v_pd
@@ -74,6 +77,7 @@ set ys {}
 foreach point $drain {lappend xs [lindex $point 0]; lappend ys [lindex $point 1]}
 set pd_drain [lindex [analysis::polyfit $xs $ys 1] 1]
 lassign [analysis::junction [analysis::columns [file join $dir pd_forward.data]] $thermal 1e-13 1e-9] junction_is junction_n
+lassign [analysis::junction [analysis::columns [file join $dir fd_forward.data]] $thermal 1e-11 1e-8] clamp_is clamp_n
 
 # READOUT CHAIN
 set log [spice model_readout [list ".param fd_top=$fd_top"]]
@@ -131,6 +135,7 @@ foreach {name value} [list \
         dark_offset_v $dark_offset dark_rate_v_per_s $dark_rate \
         pd_v0 $pd_v0 pd_slope_v $pd_slope pd_drain $pd_drain cpd_0 $cpd_0 cpd_1 $cpd_1 \
         cpd_low_v [tcl::mathfunc::min {*}$bias] cpd_high_v [tcl::mathfunc::max {*}$bias] \
+        cx_0 $cx_0 cx_1 $cx_1 fd_clamp_is_a $clamp_is fd_clamp_n $clamp_n \
         junction_is_a $junction_is junction_n $junction_n \
         follower_0 [lindex $follower 0] follower_1 [lindex $follower 1] follower_2 [lindex $follower 2] \
         follower_3 [lindex $follower 3] fd_floor_v $fd_floor \

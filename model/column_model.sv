@@ -27,6 +27,8 @@ module column_model #(
     real pd_v0, pd_slope_v, pd_drain, junction_is_a, junction_n;
     real cpd [2];
     real cpd_low_v, cpd_high_v;
+    real cx [2];
+    real fd_clamp_is_a, fd_clamp_n;
     real follower [4];
     real fd_floor_v;
     real s1_a, s1_b, r1_a;
@@ -35,14 +37,14 @@ module column_model #(
     real c_s1_f, c_s2_f;
     real chain_noise_e;
 
-    localparam int COUNT = 34;
+    localparam int COUNT = 38;
     bit [COUNT-1:0] seen;
     string path;
 
     string names [COUNT] = '{
         "temperature_k", "vrst_v", "fd_reset_v", "select_step_v", "cfd_0", "cfd_1",
         "cfd_2", "dark_offset_v", "dark_rate_v_per_s", "pd_v0", "pd_slope_v", "pd_drain",
-        "cpd_0", "cpd_1", "cpd_low_v", "cpd_high_v", "junction_is_a", "junction_n", "follower_0", "follower_1",
+        "cpd_0", "cpd_1", "cpd_low_v", "cpd_high_v", "cx_0", "cx_1", "fd_clamp_is_a", "fd_clamp_n", "junction_is_a", "junction_n", "follower_0", "follower_1",
         "follower_2", "follower_3", "fd_floor_v", "s1_a", "s1_b", "r1_a",
         "buffer_0", "buffer_1", "buffer_2", "r2_d", "c_s1_f", "c_s2_f",
         "chain_noise_e", "vcont_v"
@@ -71,23 +73,27 @@ module column_model #(
             13: cpd[1] = value;
             14: cpd_low_v = value;
             15: cpd_high_v = value;
-            16: junction_is_a = value;
-            17: junction_n = value;
-            18: follower[0] = value;
-            19: follower[1] = value;
-            20: follower[2] = value;
-            21: follower[3] = value;
-            22: fd_floor_v = value;
-            23: s1_a = value;
-            24: s1_b = value;
-            25: r1_a = value;
-            26: buffer[0] = value;
-            27: buffer[1] = value;
-            28: buffer[2] = value;
-            29: r2_d = value;
-            30: c_s1_f = value;
-            31: c_s2_f = value;
-            32: chain_noise_e = value;
+            16: cx[0] = value;
+            17: cx[1] = value;
+            18: fd_clamp_is_a = value;
+            19: fd_clamp_n = value;
+            20: junction_is_a = value;
+            21: junction_n = value;
+            22: follower[0] = value;
+            23: follower[1] = value;
+            24: follower[2] = value;
+            25: follower[3] = value;
+            26: fd_floor_v = value;
+            27: s1_a = value;
+            28: s1_b = value;
+            29: r1_a = value;
+            30: buffer[0] = value;
+            31: buffer[1] = value;
+            32: buffer[2] = value;
+            33: r2_d = value;
+            34: c_s1_f = value;
+            35: c_s2_f = value;
+            36: chain_noise_e = value;
             default: ;  // vcont_v is recorded, not used: the bias law already holds the loop's VCONT
         endcase
     endtask
@@ -144,6 +150,27 @@ module column_model #(
         if (v < cpd_low_v) v = cpd_low_v;
         if (v > cpd_high_v) v = cpd_high_v;
         return cpd[0] + cpd[1] * v;
+    endfunction
+
+    // Charge that the common gate moves onto the FD per volt of PD, a transcapacitance that lifts
+    // the FD as the PD falls, on the same bias range
+    function automatic real c_x(input real v);
+        if (v < cpd_low_v) v = cpd_low_v;
+        if (v > cpd_high_v) v = cpd_high_v;
+        return cx[0] + cx[1] * v;
+    endfunction
+
+    // Current into an FD pulled below ground, through the reset device from VRST and the FD's
+    // junction, and its slope
+    real g_clamp;
+
+    function automatic real i_clamp(input real v_fd_now);
+        real ut, arg;
+        ut = K * temperature_k / Q;
+        arg = -v_fd_now / (fd_clamp_n * ut);
+        if (arg > 40.0) arg = 40.0;
+        g_clamp = fd_clamp_is_a * $exp(arg) / (fd_clamp_n * ut);
+        return fd_clamp_is_a * $exp(arg);
     endfunction
 
     // FD capacitance at its own voltage, as a selected row sees it
@@ -217,15 +244,17 @@ module column_model #(
     initial dt = STEP_NS * 1e-9;
 
     // Both nodes take one backward-Euler step together, on the currents' slopes, since the common
-    // gate and the junction turn stiff in triode and in forward bias after an over-exposure.
+    // gate and the junctions turn stiff in triode and in forward bias after an over-exposure.
+    // C_FD dV_FD = -I_CG dt + I_CLAMP dt + C_X dV_PD.
     always begin
         #(STEP_NS);
         for (int i = 0; i < 4; i++) begin
-            real current, cg, junction, c_node, a11, a12, a21, a22, b1, b2, det, d_pd, d_fd;
+            real current, cg, junction, clamp, c_node, a11, a12, a21, a22, b1, b2, det, d_pd, d_fd;
             current = photocurrent[i];
             if (rst[i]) v_fd[i] = vrst_v;
             cg = i_cg(v_pd[i], v_fd[i] + (sel_b[i] ? select_step_v : 0.0));
             junction = i_junction(v_pd[i]);
+            clamp = i_clamp(v_fd[i]);
             if (noisy != 0) begin
                 if (current > 0.0) current = current + gauss() * $sqrt(Q * current / dt);
                 if (cg > 0.0) cg = cg + gauss() * $sqrt(Q * cg / dt);
@@ -238,9 +267,9 @@ module column_model #(
                 d_fd = 0.0;
                 d_pd = b1 / a11;
             end else begin
-                a21 = -dt * g_source;
-                a22 = c_node + dt * g_drain;
-                b2 = -dt * cg;
+                a21 = -dt * g_source - c_x(v_pd[i]);
+                a22 = c_node + dt * (g_drain + g_clamp);
+                b2 = dt * (clamp - cg);
                 det = a11 * a22 - a12 * a21;
                 d_pd = (b1 * a22 - a12 * b2) / det;
                 d_fd = (a11 * b2 - a21 * b1) / det;

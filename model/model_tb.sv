@@ -134,7 +134,9 @@ module model_tb;
                     else
                         read_slot(0);
                     current = (frame < 0 || (lag_pulse[c] && frame > 0)) ? lag_from[c] : lag_to[c];
-                    $display("lag_record %0d %0d %0.6g %0.9g %0.9g", c, frame, current * 75.5e-6 / Q, pair, fd_swing);
+                    // A pulse case counts its frames from the first one after the bright frame.
+                    $display("lag_record %0d %0d %0.6g %0.9g %0.9g", c, lag_pulse[c] ? frame - 1 : frame,
+                             current * 75.5e-6 / Q, pair, fd_swing);
                 end
             end
         end

@@ -6,9 +6,10 @@ The real-number model (`model/column_model.sv`) stands for the whole column in l
 
 Each pixel has two states, V_PD and V_FD, stepped every 100 ns:
 
-- C_PD(V_PD) dV_PD/dt = I_CG + I_J - I_PH and C_FD(V_FD) dV_FD/dt = -I_CG. C_PD is a line in V_PD, held at the ends of the bias range where it was measured.
+- C_PD(V_PD) dV_PD/dt = I_CG + I_J - I_PH and C_FD(V_FD) dV_FD/dt = -I_CG + I_C + C_X(V_PD) dV_PD/dt. C_PD and C_X are lines in V_PD, held at the ends of the bias range where they were measured.
 - The common gate follows the photodiode's bias law, I_CG = 1 pA exp((V0 + k (V_FD - 0.8 V) - V_PD) / S) (1 - exp(-(V_FD - V_PD) / U_T)). S is n U_T of the common gate, k its drain dependence, and the last factor its loss of saturation when an over-exposed FD meets the PD.
-- The photodiode junction's forward current, I_J = Is (exp(-V_PD / (n_J U_T)) - 1), clamps an over-exposed pixel.
+- The photodiode junction's forward current, I_J = Is (exp(-V_PD / (n_J U_T)) - 1), clamps an over-exposed photodiode. An over-exposed FD is clamped by I_C = Is_C exp(-V_FD / (n_C U_T)), which VRST supplies through the reset device and the FD's junction once the FD falls below ground.
+- C_X is the common gate's transcapacitance from its source to its drain. It is negative: the FD rises as the PD falls, so after a step up in light the first frame reads shorter than C_PD alone would give (the lag records in doc/lag.md found it, and the model matches them once it is in).
 - Both nodes take one backward-Euler step together on the currents' slopes, because the gate in triode and the junction in forward bias are stiff.
 - With noise on, the photocurrent and the common gate's current each carry full shot noise. The charge that crosses the gate in an integration is then a Poisson count, as finding R13 of the design review says.
 
@@ -31,7 +32,9 @@ The chain noise is the root sum of the noise bench's column, buffer and gate-lin
 | C_FD(V) as a quadratic | benches/model_fd.sp | a pixel integrates its own 4 pA with its row selected. A cubic fit of t(V) gives C = -I dt/dV |
 | reset level, VRST, select step, D0, r | benches/model_fd.sp | a dark pixel, its common gate off, reset and released in the slot's timing for 70 us and 390 us |
 | V0, S, k, C_PD(V_PD) | benches/model_photodiode.sp | five pixels at 1 to 20 pA on the loop: their bias, a DC sweep of the FD, and their admittance at 10 kHz, whose capacitances give C_PD as a line in V_PD |
+| C_X(V_PD) | benches/model_photodiode.sp | the same pixels' FD current at 10 kHz per volt of PD, each FD on its own ammeter |
 | Is, n_J | benches/model_photodiode.sp | a photodiode swept forward to -0.7 V |
+| Is_C, n_C | benches/model_photodiode.sp | a pixel's FD swept below ground to -0.5 V, its common gate and reset off and VRST at 1.5 V |
 | f, a, b, a_R, g, d_R | benches/model_readout.sp | ten read slots of a driven FD, 0 to 1.1 V below the reset level |
 | C_S1, C_S2, chain noise | benches/noise.sp | the noise bench at the same corner |
 
@@ -41,22 +44,26 @@ The transistor chain's conversion gain comes from `benches/cg.sp`, run in the sa
 
 ## Results
 
-These are from the model bench at each corner, on the extracted pixel, col_load and dds with the other leaves from their schematics (run build/probe/m3 with `signoff sim`, outside CI, on the code of the commit that added this table). CI's own figures are in the README and the datasheet. The transistor chain's INL is that of the linearity testbench (eight exposures, run build/probe/lin).
+These are from the model bench at each corner, on the extracted pixel, col_load and dds with the other leaves from their schematics (run build/probe/m4 with `signoff sim`, outside CI, on the code of the commit that added this table). CI's own figures are in the README and the datasheet. The transistor chain's INL is that of the linearity testbench (eight exposures, run build/probe/lin).
 
 | corner | model gain (uV/e-) | chain gain (uV/e-) | error | model INL, 64 points | transistor INL, 8 points | C_FD (fF) | S (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 50.07 | 49.98 | 0.17% | 0.41% | 0.44% | 3.05 | 28.3 |
-| ss_cold | 49.92 | 49.83 | 0.18% | 0.41% | 0.57% | 3.06 | 28.7 |
-| ff_hot | 50.42 | 50.04 | 0.77% | 0.52% | 0.41% | 3.03 | 28.6 |
+| tt | 50.05 | 49.98 | 0.14% | 0.41% | 0.44% | 3.05 | 28.3 |
+| ss_cold | 49.90 | 49.83 | 0.14% | 0.41% | 0.57% | 3.06 | 28.7 |
+| ff_hot | 50.41 | 50.04 | 0.75% | 0.53% | 0.41% | 3.03 | 28.6 |
 
-Lag in the model, from the same runs, in electrons of the first 80 us frame after a step (lag_record lines of model_lag.log). Lag is counted against the last of forty frames after the step. The frame count is the first frame from which the charge stays within 1% or 10 e- of that frame.
+## Lag against the transistor records
 
-| case | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| dark to 4 pA | -1,844 e-, 12 frames | -1,843 e-, 18 frames | -1,817 e-, 7 frames |
-| 4 pA to dark | +1,188 e-, 30 frames | +1,226 e-, 31 frames | +1,143 e-, 29 frames |
-| 4 to 20 pA | -2,643 e-, 1 frame | -2,942 e-, 1 frame | -2,365 e-, 1 frame |
-| 20 to 4 pA | +2,202 e-, 4 frames | +2,381 e-, 4 frames | +2,026 e-, 3 frames |
-| one frame at 100 pA, then 4 pA | +17,614 e-, 5 frames | +17,671 e-, 5 frames | +17,304 e-, 4 frames |
+The model's lag cases follow those of the transistor records in doc/lag.md: 80 us frames, the photocurrent stepped as RST falls, and one frame at 100 pA for the over-exposure. The table gives the first frame's charge after the last step less the settled charge, in electrons, from the same model runs and from the lag records (`make lag`). The model's charge is its pair over its gain, over a 75.5 us integration, and the record's is C_FD times the FD's fall over the 73.5 us between the column's samples.
 
-A pixel stepped from dark to 4 pA reads almost nothing for its first frames, since its photodiode has charged toward the point where the common gate passes only the junction's leakage. The first frame after a step from 4 to 20 pA reads about 28% low, as finding R8 of the design review expects. After an over-exposed frame the next frame reads high, because the photodiode was driven forward and the common gate refills it from the FD. The count of 10 e- is much tighter than a 10 mV read, so the steps into and out of darkness take tens of frames to meet it.
+| case | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
+|---|---|---|---|---|---|---|
+| dark to 4 pA | -2,119 | -1,919 | -2,122 | -1,920 | -2,083 | -1,956 |
+| 4 pA to dark | +1,391 | +1,371 | +1,439 | +1,425 | +1,335 | +1,329 |
+| 4 to 20 pA | -3,159 | -3,109 | -3,520 | -3,504 | -2,820 | -2,733 |
+| 20 to 4 pA | +2,637 | +2,594 | +2,856 | +2,850 | +2,419 | +2,331 |
+| after one frame at 100 pA, at 4 pA | +6,378 | +6,831 | +7,250 | +7,583 | +5,362 | +5,465 |
+
+Two terms of the model came from these records. Without the common gate's transcapacitance, the model's first frame after 4 to 20 pA was 15% short of the records' (-2,643 against -3,109 e- at tt), and without the FD's clamp below ground an over-exposed frame drove the photodiode to -0.6 V and the next frame read 17,600 e- high against 6,831. With both, every case is within 11% of its record, and the steps between light levels within 4%.
+
+The model settles into light within 1 to 4 frames and from dark to 4 pA within 7 to 18 frames (the records take 2 to 5 and 7 to 10). Into darkness neither settles to 10 e- within its record (40 model frames, 60 transistor frames), because a dark photodiode keeps charging toward the point where the common gate passes only the junction's leakage.

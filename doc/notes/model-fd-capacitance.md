@@ -16,3 +16,4 @@ The FD block run (benches/model_fd.sp) now integrates the pixel's own 4 pA throu
 - A measure named like a node (`meas ... outs`) shadows the node's vector, so every later `v(OUTS)` read the first result. The measures now have their own names, and each is reset to -99 before it runs, so a failed measure is seen.
 - After an over-exposed frame, explicit Euler steps of the photodiode pushed V_PD up to VRST during the next reset, and the pixel read nothing for many frames. The model now takes one backward-Euler step of both nodes on the currents' slopes, and holds the FD at VRST before it evaluates the common gate in reset.
 - Icarus 13 compiles a `case` on a string into a vector compare of the wrong width and stops the simulation, so the parameter reader matches names in a loop instead.
+- The first model's lag after a step from 4 to 20 pA was 15% short of the transistor records, and after an over-exposed frame 2.6 times too high. The kit's common gate moves charge onto its drain as its source moves (a transcapacitance of -1.2 to -2.1 fF over 1 to 20 pA at tt, measured on each FD's own ammeter at 10 kHz), and an FD pulled below ground is clamped by the reset device from VRST (2.1 pA at 0 V, n of 1.66 at tt). Both are now block-run parameters of the model (doc/model.md).
