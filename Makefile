@@ -39,9 +39,9 @@ model-params: all
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-params
 	cp build/model-params/spec/model/tt/params.txt model/params_tt.txt
 
-# The photon-transfer record takes 256 reads a level, too long for the sign-off run.
+# The photon-transfer record takes 512 reads a level, too long for the sign-off run.
 model-records: all
-	MODEL_PTC_READS=256 signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out build/records/model
+	MODEL_PTC_READS=512 signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out build/records/model
 
 # LAYOUT
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -227,7 +227,16 @@ namespace eval analysis {
             lappend table [list $electrons $m $v]
         }
         lassign [polyfit $means $variances 1] floor slope
-        return [list $slope $floor $table]
+        # standard error of the slope from the fit's residuals
+        set average [mean $means]
+        set spread 0.0
+        set residuals 0.0
+        foreach m $means v $variances {
+            set spread [expr {$spread + ($m - $average) ** 2}]
+            set residuals [expr {$residuals + ($v - $floor - $slope * $m) ** 2}]
+        }
+        set error [expr {sqrt($residuals / ([llength $means] - 2) / $spread)}]
+        return [list $slope $floor $table $error]
     }
 
     proc error_pct {model reference} {

@@ -175,8 +175,9 @@ set lag [analysis::lag [analysis::tagged [model lag +noise=0] lag_record] $gain]
 # PHOTON TRANSFER, OUTSIDE THE SIGN-OFF RUN
 if {[info exists env(MODEL_PTC_READS)]} {
     lassign [analysis::photon_transfer [analysis::tagged [model ptc +noise=1 +reads=$env(MODEL_PTC_READS)] ptc_record]] \
-        ptc_slope ptc_floor ptc_table
+        ptc_slope ptc_floor ptc_table ptc_error
     puts "model_ptc_cg_uv_per_e = [format %.5g [expr {1e6 * $ptc_slope}]]"
+    puts "model_ptc_cg_error_uv_per_e = [format %.3g [expr {1e6 * $ptc_error}]]"
     puts "model_ptc_floor_e = [format %.4g [expr {sqrt(abs($ptc_floor)) / $ptc_slope}]]"
     set handle [open [file join $dir ptc.csv] w]
     puts $handle "electrons,mean_v,variance_v2"

@@ -98,8 +98,9 @@ foreach electrons {2000 6000 10000 14000} {
     set deviation [expr {sqrt((50e-6 * $mean + 4e-6) * 7.0 / 8.0)}]
     foreach sign {1 -1 1 -1 1 -1 1 -1} {lappend points [list $electrons [expr {$mean + $sign * $deviation}]]}
 }
-lassign [analysis::photon_transfer $points] slope floor
+lassign [analysis::photon_transfer $points] slope floor table error
 check "photon transfer: slope 50 uV/e- and floor 4e-6 V^2" {[near $slope 50e-6 1e-9] && [near $floor 4e-6 1e-6]}
+check "photon transfer: no error on exact variances" {$error < 1e-12}
 fails "photon transfer: a level with seven reads" {analysis::photon_transfer [lrange $points 1 end]}
 fails "photon transfer: two levels" {analysis::photon_transfer [lrange $points 0 15]}
 
