@@ -38,9 +38,21 @@ module sequencer #(
     logic [3:0]              armed;       // row was reset while settled, so its next pair is a full integration
     logic                    pair_valid;  // pair in the sampling capacitors is from a full integration
 
-    // ROW AND SLOT COUNTERS
+    // RESET SYNCHRONIZER
+    // rst_n asserts every output at once and is released on the second clock edge after it rises.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // ROW AND SLOT COUNTERS
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             tick <= '0;
             row  <= '0;
         end else if (tick == ROW_END) begin
@@ -52,8 +64,8 @@ module sequencer #(
     end
 
     // LOOP SETTLE COUNT
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             settle_count <= SETTLE_WIDTH'(SETTLE_CYCLES);
             settled      <= (SETTLE_CYCLES == 0);
         end else if (settle_count != '0) begin
@@ -65,8 +77,8 @@ module sequencer #(
     // FULL-INTEGRATION BOOKKEEPING
     // A row is armed by a reset pulse that starts after the settle count and cleared in reset,
     // so the flush frame and every pair integrated while the loop settles stay invalid.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             armed      <= '0;
             pair_valid <= 1'b0;
         end else begin
@@ -79,8 +91,8 @@ module sequencer #(
 
     // REGISTERED OUTPUTS
     // In reset every pixel is held in reset with its row released, so the FDs idle at VRST.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             rst   <= 4'b1111;
             sel_b <= 4'b1111;
             shs   <= 1'b0;

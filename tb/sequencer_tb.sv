@@ -16,6 +16,7 @@ module sequencer_tb;
     localparam int XFER_LAG    = 20;      // XFER rises at most 2 us after SHR
     localparam int VALID_SETUP = 10;      // buf2 settles 1 us before VALID
     localparam int VALID_HOLD  = 3;
+    localparam int SYNC_CYCLES = 2;       // reset synchronizer: outputs stay in reset this long after release
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -93,8 +94,8 @@ module sequencer_tb;
     endtask
 
     always @(negedge clk)
-        if (!rst_n && checking_unknowns)
-            check_reset_state("in reset");
+        if (checking_unknowns && (!rst_n || cycle <= SYNC_CYCLES))
+            check_reset_state(rst_n ? "before the synchronizer releases" : "in reset");
 
     // SLOT CHECKER, SAMPLED MID-CYCLE
     logic [3:0] rst_q, sel_b_q, selected;
@@ -147,7 +148,7 @@ module sequencer_tb;
     always @(negedge clk) begin
         if (!rst_n) begin
             clear_tracking();
-        end else if (checking_unknowns && cycle > 0) begin
+        end else if (checking_unknowns && cycle > SYNC_CYCLES) begin
 
             // row select
             for (int i = 0; i < 4; i++) begin

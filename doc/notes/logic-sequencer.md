@@ -7,7 +7,7 @@ The sequencer (rtl/sequencer.sv) counts 200 clocks of 100 ns per row and four ro
 | port | direction | meaning |
 |---|---|---|
 | clk | in | 10 MHz readout clock |
-| rst_n | in | asynchronous reset, active low. Its release must meet the flip-flops' recovery and removal to clk, so it should come from a register on clk (the flow times it as an input on clk) |
+| rst_n | in | asynchronous reset, active low. A two-flop synchronizer releases the rest of the logic on the second clock edge after rst_n rises |
 | rst[3:0] | out | pixel reset of each row, active high |
 | sel_b[3:0] | out | row select, active low |
 | shs, shr | out | signal and reset sample onto C_S1 and C_R1 |
@@ -36,7 +36,7 @@ Every gap between two of these events is at least 0.5 us. XFER is held for 11 us
 
 ## Reset, flush frame and settle count
 
-While rst_n is low every RST is asserted, every SEL_B released, and SHS, SHR, XFER and VALID are low. After release the rows run at once. A row is armed by a reset pulse that begins once the settle count has expired, and every arm is cleared in reset. The pair read at a row's next SHS is valid only if the row was armed. The first frame after reset therefore never gives a valid pair (the flush frame), nor does any pair whose integration began while the loop was settling. With a settle count shorter than 35 clocks, the second frame is the first valid one.
+While rst_n is low, and for two clocks after it rises, every RST is asserted, every SEL_B released, and SHS, SHR, XFER and VALID are low. The rows then run at once. The synchronizer was added when the sequencer went through the stock flow, whose constraints had otherwise to assume that rst_n is released by a register on clk. A row is armed by a reset pulse that begins once the settle count has expired, and every arm is cleared in reset. The pair read at a row's next SHS is valid only if the row was armed. The first frame after reset therefore never gives a valid pair (the flush frame), nor does any pair whose integration began while the loop was settling. With a settle count shorter than 35 clocks, the second frame is the first valid one.
 
 ## Testbench
 
