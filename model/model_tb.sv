@@ -48,6 +48,14 @@ module model_tb;
         #((integration_us - 20.0 + 4.5) * 1000.0);
     endtask
 
+    // One exposure of pixel 0: a flush read, the integration, and the read that takes its pair.
+    task automatic expose(input real photocurrent_a, input real integration_us, input string tag);
+        read_slot(0);
+        wait_integration(integration_us);
+        read_slot(0);
+        $display("%s_record %0.6g %0.9g %0.9g", tag, photocurrent_a * integration_us * 1e-6 / Q, pair, fd_swing);
+    endtask
+
     task automatic settle(input int pixel);
         model.settle_photodiode(pixel);
     endtask
@@ -73,14 +81,9 @@ module model_tb;
         if (mode == "cg") begin
             current = 4e-12;
             foreach (integration_list[k]) begin
-                integration = integration_list[k];
                 photocurrent(0, current);
                 settle(0);
-                read_slot(0);
-                wait_integration(integration);
-                read_slot(0);
-                electrons = current * integration * 1e-6 / Q;
-                $display("cg_record %0.6g %0.9g %0.9g", electrons, pair, fd_swing);
+                expose(current, integration_list[k], "cg");
             end
         end
 
@@ -91,11 +94,7 @@ module model_tb;
             settle(0);
             for (int k = 0; k < 64; k++) begin
                 integration = 15.5 + $floor(1400.0 * k / 63.0 + 0.5) / 10.0;  // on the model's 100 ns steps
-                read_slot(0);
-                wait_integration(integration);
-                read_slot(0);
-                electrons = current * integration * 1e-6 / Q;
-                $display("linearity_record %0.6g %0.9g %0.9g", electrons, pair, fd_swing);
+                expose(current, integration, "linearity");
             end
         end
 

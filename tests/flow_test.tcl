@@ -2,30 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow flow.tcl]
 
 set cases [file join $root tests cases flow]
-set failures 0
-
-proc expect {name expected script} {
-    global failures
-    if {[catch {uplevel 1 $script} result]} {
-        puts "FAIL $name: error '$result'"
-        incr failures
-    } elseif {$result != $expected} {
-        puts "FAIL $name: got $result, expected $expected"
-        incr failures
-    } else {
-        puts "pass $name"
-    }
-}
-
-proc expect_error {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} result]} {
-        puts "pass $name ($result)"
-    } else {
-        puts "FAIL $name: read $result instead of failing"
-        incr failures
-    }
-}
+source [file join $root tests harness.tcl]
 
 # KNOWN ANSWERS
 expect route_count 3 {flow::route_violations $cases/route.json}
