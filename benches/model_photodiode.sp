@@ -10,7 +10,7 @@ xgate_line VCONT FAR 0 gate_line
 xbias_lines VBP VBN VDDA 0 bias_lines
 irep PDREP 0 5p
 
-* PIXELS AT FIVE PHOTOCURRENTS
+* PIXELS AT FIVE PHOTOCURRENTS AND ONE DARK
 * Reset is held on, so every FD sits at vfd, and the rows are selected onto a column load.
 * Each PD also carries a zero-DC AC current for its conductance and capacitance, and each FD its
 * own ammeter for the charge that the common gate moves onto the FD as the PD moves.
@@ -28,11 +28,13 @@ xpix2 PD2 FD2 FAR RST SEL_B FD2 COL VDDA 0 pixel
 xpix3 PD3 FD3 FAR RST SEL_B FD3 COL VDDA 0 pixel
 xpix4 PD4 FD4 FAR RST SEL_B FD4 COL VDDA 0 pixel
 xpix5 PD5 FD5 FAR RST SEL_B FD5 COL VDDA 0 pixel
+xpix_dark PD_DARK FD FAR RST SEL_B FD COL VDDA 0 pixel
 xpd1 PD1 0 photodiode
 xpd2 PD2 0 photodiode
 xpd3 PD3 0 photodiode
 xpd4 PD4 0 photodiode
 xpd5 PD5 0 photodiode
+xpd_dark PD_DARK 0 photodiode
 ipd1 PD1 0 dc 1p
 ipd2 PD2 0 dc 2p
 ipd3 PD3 0 dc 4.5p
@@ -56,7 +58,7 @@ vrst_high VRST_HIGH 0 1.5
 vfd_forward FDX 0 0
 
 .control
-save v(PD1) v(PD2) v(PD3) v(PD4) v(PD5) v(VCONT) v(PDREP) i(vforward) i(vfd_forward)
+save v(PD1) v(PD2) v(PD3) v(PD4) v(PD5) v(PD_DARK) v(VCONT) v(PDREP) i(vforward) i(vfd_forward)
 + i(vm1) i(vm2) i(vm3) i(vm4) i(vm5)
 op
 let vcont = v(VCONT)
@@ -73,6 +75,8 @@ echo "pd_2_v = $&v2"
 echo "pd_3_v = $&v3"
 echo "pd_4_v = $&v4"
 echo "pd_5_v = $&v5"
+let v_dark = v(PD_DARK)
+echo "pd_dark_v = $&v_dark"
 
 * CONDUCTANCE AND CAPACITANCE AT 10 KHZ
 ac lin 1 10k 10k

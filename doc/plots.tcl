@@ -254,10 +254,10 @@ if {[want lag]} {
         }
         append script [data_block model_$case [list $frames $charges]]
         set colour [dict get $hues $case]
-        lappend plots "\$chain_$case with points pt 7 lc rgb '$colour' title '[string map {_ { } pa { pA}} $case], transistors'"
-        lappend plots "\$model_$case with lines lc rgb '$colour' title 'model'"
+        lappend plots "\$chain_$case with points pt 7 lc rgb '$colour' title '[string map {_ { } pa { pA}} $case]'"
+        lappend plots "\$model_$case with lines lc rgb '$colour' [expr {$case eq [lindex $cases 0] ? {title 'model (lines)'} : {notitle}}]"
     }
-    append script "set xlabel 'frame after the step'\nset ylabel 'charge (e-)'\nset key outside right\nset xrange \[-2:12\]\n"
+    append script "set xlabel 'frame after the step'\nset ylabel 'charge (e-)'\nset key center right\nset xrange \[-2:12\]\nset yrange \[-500:10000\]\n"
     append script "plot [join $plots {, }]\n"
     gnuplot lag $script
 }

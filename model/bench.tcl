@@ -135,7 +135,7 @@ foreach {name value} [list \
         dark_offset_v $dark_offset dark_rate_v_per_s $dark_rate \
         pd_v0 $pd_v0 pd_slope_v $pd_slope pd_drain $pd_drain cpd_0 $cpd_0 cpd_1 $cpd_1 \
         cpd_low_v [tcl::mathfunc::min {*}$bias] cpd_high_v [tcl::mathfunc::max {*}$bias] \
-        cx_0 $cx_0 cx_1 $cx_1 fd_clamp_is_a $clamp_is fd_clamp_n $clamp_n \
+        cx_0 $cx_0 cx_1 $cx_1 fd_clamp_is_a $clamp_is fd_clamp_n $clamp_n pd_dark_v [analysis::figure $pd pd_dark_v] \
         junction_is_a $junction_is junction_n $junction_n \
         follower_0 [lindex $follower 0] follower_1 [lindex $follower 1] follower_2 [lindex $follower 2] \
         follower_3 [lindex $follower 3] fd_floor_v $fd_floor \

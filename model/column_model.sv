@@ -29,6 +29,7 @@ module column_model #(
     real cpd_low_v, cpd_high_v;
     real cx [2];
     real fd_clamp_is_a, fd_clamp_n;
+    real pd_dark_v;  // bias of a dark pixel, measured
     real follower [4];
     real fd_floor_v;
     real s1_a, s1_b, r1_a;
@@ -37,14 +38,14 @@ module column_model #(
     real c_s1_f, c_s2_f;
     real chain_noise_e;
 
-    localparam int COUNT = 38;
+    localparam int COUNT = 39;
     bit [COUNT-1:0] seen;
     string path;
 
     string names [COUNT] = '{
         "temperature_k", "vrst_v", "fd_reset_v", "select_step_v", "cfd_0", "cfd_1",
         "cfd_2", "dark_offset_v", "dark_rate_v_per_s", "pd_v0", "pd_slope_v", "pd_drain",
-        "cpd_0", "cpd_1", "cpd_low_v", "cpd_high_v", "cx_0", "cx_1", "fd_clamp_is_a", "fd_clamp_n", "junction_is_a", "junction_n", "follower_0", "follower_1",
+        "cpd_0", "cpd_1", "cpd_low_v", "cpd_high_v", "cx_0", "cx_1", "fd_clamp_is_a", "fd_clamp_n", "pd_dark_v", "junction_is_a", "junction_n", "follower_0", "follower_1",
         "follower_2", "follower_3", "fd_floor_v", "s1_a", "s1_b", "r1_a",
         "buffer_0", "buffer_1", "buffer_2", "r2_d", "c_s1_f", "c_s2_f",
         "chain_noise_e", "vcont_v"
@@ -77,23 +78,24 @@ module column_model #(
             17: cx[1] = value;
             18: fd_clamp_is_a = value;
             19: fd_clamp_n = value;
-            20: junction_is_a = value;
-            21: junction_n = value;
-            22: follower[0] = value;
-            23: follower[1] = value;
-            24: follower[2] = value;
-            25: follower[3] = value;
-            26: fd_floor_v = value;
-            27: s1_a = value;
-            28: s1_b = value;
-            29: r1_a = value;
-            30: buffer[0] = value;
-            31: buffer[1] = value;
-            32: buffer[2] = value;
-            33: r2_d = value;
-            34: c_s1_f = value;
-            35: c_s2_f = value;
-            36: chain_noise_e = value;
+            20: pd_dark_v = value;
+            21: junction_is_a = value;
+            22: junction_n = value;
+            23: follower[0] = value;
+            24: follower[1] = value;
+            25: follower[2] = value;
+            26: follower[3] = value;
+            27: fd_floor_v = value;
+            28: s1_a = value;
+            29: s1_b = value;
+            30: r1_a = value;
+            31: buffer[0] = value;
+            32: buffer[1] = value;
+            33: buffer[2] = value;
+            34: r2_d = value;
+            35: c_s1_f = value;
+            36: c_s2_f = value;
+            37: chain_noise_e = value;
             default: ;  // vcont_v is recorded, not used: the bias law already holds the loop's VCONT
         endcase
     endtask
@@ -204,6 +206,10 @@ module column_model #(
         ut = K * temperature_k / Q;
         arg = -v_pd_now / (junction_n * ut);
         if (arg > 40.0) arg = 40.0;
+        if (arg <= 0.0) begin
+            g_junction = 0.0;
+            return 0.0;
+        end
         g_junction = junction_is_a * $exp(arg) / (junction_n * ut);
         return junction_is_a * ($exp(arg) - 1.0);
     endfunction
@@ -230,11 +236,13 @@ module column_model #(
         end
     end
 
-    // Steady bias: the common gate carries the photocurrent and the junction's reverse leakage, so a
-    // dark pixel settles where the gate passes the leakage alone.
+    // Steady bias from the bias law. A dark pixel takes its measured bias, where its common gate
+    // passes only the PD node's leakage, which the model otherwise leaves out.
     task automatic settle_photodiode(input int pixel);
-        v_pd[pixel] = pd_v0 + pd_drain * (v_fd[pixel] - 0.8)
-                      - pd_slope_v * $ln((photocurrent[pixel] + junction_is_a) / 1e-12);
+        if (photocurrent[pixel] > 0.0)
+            v_pd[pixel] = pd_v0 + pd_drain * (v_fd[pixel] - 0.8) - pd_slope_v * $ln(photocurrent[pixel] / 1e-12);
+        else
+            v_pd[pixel] = pd_dark_v;
     endtask
 
     // CHARGE BALANCE OF EACH PIXEL

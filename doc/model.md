@@ -8,7 +8,7 @@ Each pixel has two states, V_PD and V_FD, stepped every 100 ns:
 
 - C_PD(V_PD) dV_PD/dt = I_CG + I_J - I_PH and C_FD(V_FD) dV_FD/dt = -I_CG + I_C + C_X(V_PD) dV_PD/dt. C_PD and C_X are lines in V_PD, held at the ends of the bias range where they were measured.
 - The common gate follows the photodiode's bias law, I_CG = 1 pA exp((V0 + k (V_FD - 0.8 V) - V_PD) / S) (1 - exp(-(V_FD - V_PD) / U_T)). S is n U_T of the common gate, k its drain dependence, and the last factor its loss of saturation when an over-exposed FD meets the PD.
-- The photodiode junction's forward current, I_J = Is (exp(-V_PD / (n_J U_T)) - 1), clamps an over-exposed photodiode. An over-exposed FD is clamped by I_C = Is_C exp(-V_FD / (n_C U_T)), which VRST supplies through the reset device and the FD's junction once the FD falls below ground.
+- The photodiode junction's forward current, I_J = Is (exp(-V_PD / (n_J U_T)) - 1) below 0 V, clamps an over-exposed photodiode. The PD node's reverse leakage is left out. A dark pixel starts at its measured bias, where its common gate passes only that leakage, and it charges so slowly from there (about 0.3 mV a millisecond at tt) that the records do not see it. An over-exposed FD is clamped by I_C = Is_C exp(-V_FD / (n_C U_T)), which VRST supplies through the reset device and the FD's junction once the FD falls below ground.
 - C_X is the common gate's transcapacitance from its source to its drain. It is negative: the FD rises as the PD falls, so after a step up in light the first frame reads shorter than C_PD alone would give (the lag records in doc/lag.md found it, and the model matches them once it is in).
 - Both nodes take one backward-Euler step together on the currents' slopes, because the gate in triode and the junction in forward bias are stiff.
 - With noise on, the photocurrent and the common gate's current each carry full shot noise. The charge that crosses the gate in an integration is then a Poisson count, as finding R13 of the design review says.
@@ -31,6 +31,7 @@ The chain noise is the root sum of the noise bench's column, buffer and gate-lin
 |---|---|---|
 | C_FD(V) as a quadratic | benches/model_fd.sp | a pixel integrates its own 4 pA with its row selected. A cubic fit of t(V) gives C = -I dt/dV |
 | reset level, VRST, select step, D0, r | benches/model_fd.sp | a dark pixel, its common gate off, reset and released in the slot's timing for 70 us and 390 us |
+| dark bias | benches/model_photodiode.sp | a sixth pixel, dark, at the operating point |
 | V0, S, k, C_PD(V_PD) | benches/model_photodiode.sp | five pixels at 1 to 20 pA on the loop: their bias, a DC sweep of the FD, and their admittance at 10 kHz, whose capacitances give C_PD as a line in V_PD |
 | C_X(V_PD) | benches/model_photodiode.sp | the same pixels' FD current at 10 kHz per volt of PD, each FD on its own ammeter |
 | Is, n_J | benches/model_photodiode.sp | a photodiode swept forward to -0.7 V |
@@ -44,13 +45,13 @@ The transistor chain's conversion gain comes from `benches/cg.sp`, run in the sa
 
 ## Results
 
-These are from the model bench at each corner, on the extracted pixel, col_load and dds with the other leaves from their schematics (run build/probe/m4 with `signoff sim`, outside CI, on the code of the commit that added this table). CI's own figures are in the README and the datasheet. The transistor chain's INL is that of the linearity testbench (eight exposures, run build/probe/lin).
+These are from the model bench at each corner, on the extracted pixel, col_load and dds with the other leaves from their schematics (run build/probe/m6 with `signoff sim`, outside CI, on the code of the commit that added this table). CI's own figures are in the README and the datasheet. The transistor chain's INL is that of the linearity testbench (eight exposures, run build/probe/lin).
 
 | corner | model gain (uV/e-) | chain gain (uV/e-) | error | model INL, 64 points | transistor INL, 8 points | C_FD (fF) | S (mV) |
 |---|---|---|---|---|---|---|---|
 | tt | 50.05 | 49.98 | 0.14% | 0.41% | 0.44% | 3.05 | 28.3 |
 | ss_cold | 49.90 | 49.83 | 0.14% | 0.41% | 0.57% | 3.06 | 28.7 |
-| ff_hot | 50.41 | 50.04 | 0.75% | 0.53% | 0.41% | 3.03 | 28.6 |
+| ff_hot | 50.34 | 50.04 | 0.61% | 0.53% | 0.41% | 3.03 | 28.6 |
 
 ## Lag against the transistor records
 
@@ -58,15 +59,15 @@ The model's lag cases follow those of the transistor records in doc/lag.md: 80 u
 
 | case | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| dark to 4 pA | -2,119 | -1,919 | -2,122 | -1,920 | -2,083 | -1,956 |
-| 4 pA to dark | +1,391 | +1,371 | +1,439 | +1,425 | +1,335 | +1,329 |
-| 4 to 20 pA | -3,159 | -3,109 | -3,520 | -3,504 | -2,820 | -2,733 |
-| 20 to 4 pA | +2,637 | +2,594 | +2,856 | +2,850 | +2,419 | +2,331 |
-| after one frame at 100 pA, at 4 pA | +6,378 | +6,831 | +7,250 | +7,583 | +5,362 | +5,465 |
+| dark to 4 pA | -2,116 | -1,919 | -2,118 | -1,920 | -2,055 | -1,956 |
+| 4 pA to dark | +1,391 | +1,371 | +1,439 | +1,425 | +1,339 | +1,329 |
+| 4 to 20 pA | -3,159 | -3,109 | -3,520 | -3,504 | -2,826 | -2,733 |
+| 20 to 4 pA | +2,637 | +2,594 | +2,856 | +2,850 | +2,425 | +2,331 |
+| after one frame at 100 pA, at 4 pA | +6,378 | +6,831 | +7,250 | +7,583 | +5,372 | +5,465 |
 
 Two terms of the model came from these records. Without the common gate's transcapacitance, the model's first frame after 4 to 20 pA was 15% short of the records' (-2,643 against -3,109 e- at tt), and without the FD's clamp below ground an over-exposed frame drove the photodiode to -0.6 V and the next frame read 17,600 e- high against 6,831. With both, every case is within 11% of its record, and the steps between light levels within 4%.
 
-The model settles into light within 1 to 4 frames and from dark to 4 pA within 7 to 18 frames (the records take 2 to 5 and 7 to 10). Into darkness neither settles to 10 e- within its record (40 model frames, 60 transistor frames), because a dark photodiode keeps charging toward the point where the common gate passes only the junction's leakage.
+The model settles into light within 1 to 4 frames and from dark to 4 pA within 6 to 10 frames (the records take 2 to 5 and 7 to 10), once a dark pixel starts at its measured bias (+211 mV at tt) rather than where the bias law and the junction's leakage alone put it (+329 mV). Into darkness neither settles to 10 e- within its record (40 model frames, 60 transistor frames), because a dark photodiode keeps charging toward the point where the common gate passes only the junction's leakage.
 
 ## Photon-transfer record
 
