@@ -71,6 +71,6 @@ The model settles into light within 1 to 4 frames and from dark to 4 pA within 6
 
 ## Photon-transfer record
 
-`make model-records` runs the model bench at the three corners with 512 seeded reads at each of eight exposures of a 20 pA pixel (2,000 to 14,000 e-), every noise term on, and fits the variance of the pair against its mean (run build/records/model, outside CI). The slope gives the conversion gain back as 45.3 +/- 2.7 uV/e- at tt, 45.3 +/- 2.7 at ss_cold and 44.4 +/- 2.9 at ff_hot (the standard error is the fit's), against the model's own 50.05, 49.90 and 50.41 uV/e-. The intercept is a read-noise floor of 59 to 63 e-, mostly the FD's reset kT/C at both resets of a pair (22 e- each) and the sampled noise of the chain.
+`make model-records` runs the model bench at the three corners with 512 seeded reads at each of eight exposures of a 20 pA pixel (2,000 to 14,000 e-), every noise term on, and fits the variance of the pair against its mean (run build/records/model, outside CI). The slope gives the conversion gain back as 45.3 +/- 2.7 uV/e- at tt, 45.3 +/- 2.7 at ss_cold and 44.4 +/- 2.9 at ff_hot (the standard error is the fit's), against the model's own 50.05, 49.90 and 50.41 uV/e- in the same runs. The intercept is a read-noise floor of 59 to 63 e-, mostly the FD's reset kT/C at both resets of a pair (22 e- each) and the sampled noise of the chain.
 
 All three corners draw the same seed, so they are not independent. Two more seeds of the same testbench at tt, run by hand (SEED 11 and 23 in place of 7), gave 49.4 +/- 2.2 and 43.8 +/- 1.8 uV/e-. Consecutive reads of one pixel are anticorrelated through its photodiode, which widens the spread between seeds beyond each fit's error. The mean of the three seeds, 46.2 uV/e-, is 8% below the model's gain, and we have not found whether part of that is systematic. A separate check of the model's shot noise, the FD's charge over 1,500 windows of 50 us at 20 pA against a noiseless copy, gave a variance of 1.02 to 1.17 times the mean count over four seeds (hand runs), where a Poisson count gives 1.
