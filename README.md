@@ -29,13 +29,13 @@ schematics.
 
 ## Results
 
-Every figure below comes from the CI run of commit 01e9dff (`.ci/run` on a clean clone with an
-empty HOME, both configurations), which gave the same figures as the runs of commits dd1a46d and
-2a74b5f, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and
-ff_hot (ff, 3.6 V, 70 C). Rows with temperatures also run each corner at 0 and 70 C. "Worst" is
-the figure nearest its limit, and the corner where it occurred. The netlist column says what the
-bench simulates: "drawn" means the extracted layouts of pixel, col_load and dds with every other
-block from its schematic, and "schematic" means schematics only.
+Every figure below comes from the CI run of commit af3ff64 (`.ci/run` on a clean clone with an
+empty HOME, both configurations, 482 s of wall time on 8 cores), at the corners tt (3.3 V, 27 C),
+ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Rows with temperatures also run each corner
+at 0 and 70 C. "Worst" is the figure nearest its limit, and the corner where it occurred. The
+netlist column says what the bench simulates: "drawn" means the extracted layouts of pixel,
+col_load and dds with every other block from its schematic, and "schematic" means schematics only.
+Both configurations ended SIGNOFF PASS.
 
 | row | figure | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|---|
@@ -45,8 +45,8 @@ block from its schematic, and "schematic" means schematics only.
 | pd_bias_mismatch | pdbias.pd_bias_mv | at most 100 mV | 56.7 mV | tt, 70 C, sample 17 of 20 | drawn | met |
 | pd_bias_stretch | pdbias.pd_bias_mv | at most 60 mV (stretch) | 47.1 mV | ff_hot | drawn | met |
 | conversion_gain | cg.cg_uv_per_e | at least 25 uV/e- | 49.8 uV/e- | ss_cold | drawn | met |
-| read_noise | noise.read_noise_e | at most 20 e- | 13.5 e- | ss_cold, 70 C | drawn | met |
-| read_noise_stretch | noise.read_noise_e | at most 12 e- (stretch) | 12.8 e- | ss_cold | drawn | missed |
+| read_noise | noise.read_noise_e | at most 20 e- | 12.0 e- | ss_cold, 70 C | drawn | met |
+| read_noise_stretch | noise.read_noise_e | at most 12 e- (stretch) | 11.7 e- | ff_hot | drawn | met |
 | reset_noise | noise.reset_noise_e | reported | 21.1 to 23.6 e- | every corner | drawn | reported |
 | linearity | linearity.inl_pct | at most 1% | 0.57% | ss_cold | drawn | met |
 | column_offset | offset.offset_mv | sigma at most 1.5 mV | 0.87 mV | tt, 30 samples | drawn | met |
@@ -54,17 +54,19 @@ block from its schematic, and "schematic" means schematics only.
 | bias_startup | startup.bias_start_ms | at most 1 ms | 0.72 ms | ss_cold | schematic | met |
 | loop_phase_margin | loop_ac.pm_deg | at least 60 deg | 82.6 deg | tt | drawn (pixel) | met |
 | power | power.total_uw | at most 160 uW | 46.8 uW | tt | drawn | met |
-| model_cg | model.cg_error_pct | at most 3% | | | | pending, no model yet |
-| seq_bench | seq.failures | 0 | | | | pending, no model yet |
-| seq_reset | seq.reset_unknowns | 0 | | | | pending, no model yet |
-| flow_routed | flow.route_violations | 0 | | | | pending, no flow run yet |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | | | | pending, no flow run yet |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | | | | pending, no flow run yet |
+| model_cg | model.cg_error_pct | at most 3% | 0.61% | ff_hot | model against drawn | met |
+| seq_bench | seq.failures | 0 | 0 | no corner | model | met |
+| seq_reset | seq.reset_unknowns | 0 | 0 | no corner | RTL | met |
+| flow_routed | flow.route_violations | 0 | 0 | sky130hd | routed | met |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 77.4 ns | slow and fast, 5% derate | routed | met |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.12 ns | slow and fast, 5% derate | routed | met |
 | core_conversion_gain | core.cg_uv_per_e | at least 25 uV/e- | 49.3 uV/e- | ss_cold | extracted core, schematic buf2 | met |
 
-The drawn core passes DRC (KLayout and Magic), LVS (33 devices and 20 ports) and extraction, with
-1,757 um2 of area and 193 fF of wiring, and `signoff/core.toml` ends SIGNOFF PASS. The project
-adds rows of its own, all met in the same run.
+The read-noise stretch row (12 e-) is judged at each corner's own temperature. The read_noise row
+runs 0 and 70 C, and its worst, 11.99 e- at ss_cold and 70 C, is also within 12 e-. At three
+crossings outside CI it is not (doc/crossings.md). The drawn core passes DRC (KLayout and Magic),
+LVS (33 devices and 20 ports) and extraction, with 1,757 um2 of area and 193 fF of wiring, and
+`signoff/core.toml` ends SIGNOFF PASS. The project adds rows of its own, all met in the same run.
 
 | row | figure | limit | worst | at | netlist |
 |---|---|---|---|---|---|
@@ -78,14 +80,20 @@ adds rows of its own, all met in the same run.
 | ls_delay | ls.ls_delay_ns | at most 20 ns | 4.1 ns | ss_cold | schematic |
 | controls_delay | controls.controls_ls_delay_ns | at most 20 ns | 3.5 ns | ss_cold | schematic |
 
-The frame bench reads 2,800 e- and 8,500 e- pixels at 48.5 uV/e- at tt, and its dark pixels within
-0.9 mV. The FD lands 1.29 to 1.30 V after reset. The noise estimate is dominated by the gate line
-(10.7 to 12.4 e-) and comes from `.noise` runs and sampled kT/C, because ngspice has no periodic
-noise analysis. Every bench also ran once at the seven crossings of the supply, temperature and
-process ranges, outside CI, and every row held there (doc/crossings.md). The sign-off's last line
-for the models configuration was SIGNOFF OPEN, with the six pending rows above as its only
-failures. `signoff/pending` lists them, every part of the specification not built yet, and every
-budget of the plan that this design misses.
+The noise estimate comes from `.noise` runs and sampled kT/C, because ngspice has no periodic noise
+analysis. The gate line's term is weighted over each photocurrent's integration, and its worst
+case is 1 pA over its 3 ms longest integration, 8.4 to 9.5 e-, almost all replica shot noise. VRST's
+noise at the pair's two resets adds 4.3 to 5.2 e-. The real-number model (doc/model.md) takes its
+parameters from block runs at each corner and matches the transistor chain's conversion gain within
+0.14% at tt and ss_cold and 0.61% at ff_hot. The sequencer's testbench runs around that model, and
+the sequencer goes through the stock OpenROAD flow on sky130hd with no routing violation. Four
+faults are planted, each a patch applied to a copy: one in the OTA's reference (caught by pd_bias),
+one in rst_ref's divider (caught by fd_reset_level, and seen in the model's reset level), one in
+the layout (caught by LVS) and one in the sequencer's valid flag (caught by seq_bench). Every bench
+also ran once at the seven crossings of the supply, temperature and process ranges, outside CI
+(doc/crossings.md). `signoff/pending` lists every budget of the plan that this design misses.
+
+The datasheet (doc/datasheet.md) gives the ports, timing, operating range, lag and main curves.
 
 ## Running it
 
@@ -100,8 +108,9 @@ make check
 ```
 
 The project needs the machine's `signoff` command, with ngspice, xschem, Icarus Verilog, Magic,
-Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and stops if one of
-these tools is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A
+kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses (make, Tcl and gnuplot) and
+stops if one of these tools is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
 prints.
 
@@ -113,14 +122,19 @@ prints.
 | `make sim BENCH=noise CORNER=ss_cold` | one bench at one corner, on the drawn leaves |
 | `make crossings` | every bench at the seven crossings, outside CI (doc/crossings.md) |
 | `make doc/core_layout.png` | the picture of the core, from its GDS |
-| `make test` | the sequencer's self-checking testbench in Icarus |
+| `make test` | the measurement scripts' tests, and the sequencer's testbench around the model in Icarus |
 | `make check` | the tests, then `signoff run` on each configuration |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd (also the bench flow) |
+| `make model-params` | the model's typical-corner parameters, `model/params_tt.txt`, for the sequencer's testbench |
+| `make model-records` | the model at the three corners with its photon-transfer record, outside CI |
+| `make lag`, `make records` | lag on transistors, and the loop's curves, outside CI (doc/lag.md, doc/loop-records.md) |
+| `make noise-weighting` | the seeded transient check of the gate-line noise weighting, outside CI |
+| `make plots PLOTS_RUN=...` | the datasheet's curves in doc/plots from a sign-off run and the records |
 
-`.ci/run` took 423 s of wall time on 8 cores for the whole check on a clean clone with an empty
-HOME (commit 01e9dff, nothing else running), every bench of a configuration running at once.
-Earlier runs with other simulation jobs beside them took 432 s and 498 s. The slowest bench is frame: one run took 121 to 125 s
-alone at each of the three corners, and up to 142 s with other simulations running beside it. Each bench's time-out (`minutes`) is at least four times
-its single run.
+`.ci/run` took 482 s of wall time on 8 cores for the whole check on a clean clone with an empty
+HOME (commit af3ff64), every bench of a configuration running at once. The longest single runs are
+the model bench (143 to 163 s a corner), frame (121 to 142 s) and the flow (92 to 96 s).
+Each bench's time-out (`minutes`) is at least four times its single run.
 
 ## Layout of the project
 
@@ -129,8 +143,11 @@ its single run.
 | `xschem/` | leaf cells: pixel, replica, ota, bias, rst_ref, col_load, dds, buf2, ls |
 | `layout/` | Magic Tcl scripts of pixel, col_load, dds and core, and the picture's generator |
 | `spice/` | levels above the leaves: loop, column, controls, enamel_dusk, core, and the array loads |
-| `rtl/`, `tb/` | the readout sequencer and its testbench |
+| `rtl/`, `tb/` | the readout sequencer and its testbench around the model |
+| `model/` | the real-number column model, its bench of block runs and its typical parameters |
+| `flow/` | the stock OpenROAD flow's script, configuration and constraints for the sequencer |
+| `scripts/` | the driver of the lag and loop records |
 | `benches/` | ngspice decks, one a bench, and the bench-side photodiode and sequencer harness |
 | `signoff/` | the two configurations, the locked limits they include, the crossings and the pending list |
-| `tests/faults/` | the planted faults, each a patch that sign-off applies to a copy |
-| `doc/` | the design review table, the crossing runs and a note for each design failure met |
+| `tests/` | tests of the measurement scripts on inputs in `tests/cases/`, and the planted faults in `tests/faults/`, each a patch that sign-off applies to a copy |
+| `doc/` | the datasheet and its curves (drawn by doc/plots.tcl), the model, lag and loop records, the design review table, the crossing runs and a note for each design failure met |

@@ -1,0 +1,186 @@
+# enamel-dusk datasheet
+
+enamel-dusk is one pixel column of a low-light 3.3 V monochrome image sensor on SKY130, with the global loop that biases every photodiode near 0 V. Its main figure is read noise in electrons.
+
+## Design
+
+Each pixel puts a long, narrow common-gate NMOS (W 0.42 um, L 8 um) between its n-well photodiode and a floating diffusion (FD) of about 3 fF. The photodiode's charge crosses the common gate onto the FD, so the conversion gain is set by the FD's small capacitance and not by the photodiode's, and the photodiode itself sits within about 50 mV of 0 V, where its dark current is lowest.
+
+One loop drives the gates of all 65,536 common gates (VCONT). A replica photodiode of twice the pixel's area carries the bench's 5 pA replica current through a replica common gate. A single-stage folded-cascode OTA with PMOS inputs holds that replica at 0 V, and a slew boost adds tail current while the replica is more than 50 mV off. A constant-gm bias block with a start-up branch feeds the OTA, the column loads and the second buffers. The gate line itself is the loop's dominant pole.
+
+A pixel reads through a PMOS source follower in its own n-well, with a PMOS select whose well is on the column line (COL), onto a PMOS column load. The double delta sampling stage (dds) samples COL with transmission gates and half-size dummies onto C_S1 and C_R1 (0.5 pF MIM each). The second buffer (buf2) is a pair of deep n-well NMOS followers that copy the pair through transmission gates onto C_S2 and C_R2, which hold OUTS and OUTR for the next stage. The reset drains take VRST from rst_ref, a bandgap loop around seven follower units, so the FD lands at 1.30 V after reset whatever VDDA does. Cross-coupled level shifters take the sequencer's 1.8 V controls to VDDA.
+
+The readout sequencer is synthesisable SystemVerilog. A real-number SystemVerilog model of the column (doc/model.md) takes its parameters from block runs and carries the long records.
+
+The core, two mirrored pixels with their column load and dds slice, is drawn in Magic Tcl and passes DRC and LVS. Every bench simulates the extracted pixel, col_load and dds.
+
+![The drawn core](core_layout.png)
+
+## Ports and supplies
+
+| port | direction | meaning |
+|---|---|---|
+| PD0 to PD3 | analog | photodiode cathodes. The bench supplies each photodiode (the kit's n-well diode, 2.4 um x 2.4 um) and its photocurrent |
+| PDREP | analog | replica photodiode node. IREP, 5 pA, is drawn from it to GND |
+| VCONT | analog | gate line, driven by the loop (about 594 pF across the array) |
+| VRST | analog | reset drain level from rst_ref, 1.49 to 1.50 V |
+| RST_IN0 to RST_IN3, SEL_B_IN0 to SEL_B_IN3, SHS_IN, SHR_IN, XFER_IN | in, 1.8 V | the sequencer's controls |
+| RST0 to RST3, SEL_B0 to SEL_B3, SHS, SHS_B, SHR, SHR_B, XFER, XFER_B | out, VDDA | level-shifted row and column lines |
+| FD0 to FD3 | analog | floating diffusions, for probing |
+| OUTS, OUTR | out | signal and reset of the pair, each into 0.5 pF |
+| VDDA | supply | 3.0 to 3.6 V |
+| VDDD | supply | 1.62 to 1.98 V |
+| GND | ground | the IP's only ground, which is also the substrate |
+
+The sequencer's ports are clk (10 MHz), rst_n (active low), rst[3:0], sel_b[3:0], shs, shr, xfer and valid. rst_n asserts every output at once, and a two-flop synchronizer releases them on the second clock edge after it rises.
+
+The IP works from 0 to 70 C.
+
+## Row timing
+
+A row takes 200 clocks of 100 ns and a frame four rows, 80 us. In row i's slot:
+
+| clock | event |
+|---|---|
+| 0 | SEL_B[i] low |
+| 15 | XFER of the previous row's pair opens |
+| 20 to 30 | SHS, the signal sample |
+| 35 to 75 | RST[i], which ends row i's integration and starts the next |
+| 85 to 95 | SHR, the reset sample |
+| 100 | SEL_B[i] high |
+| 105 | XFER closes, and stays closed until clock 15 of the next slot |
+| 125 to 10 of the next slot | VALID, if the pair comes from a full integration |
+
+The integration runs from RST's falling edge to the next SHS, 75.5 us. The pair's two samples come from different resets. OUTS and OUTR hold row i's pair from its XFER to the next row's. In reset the sequencer holds every RST asserted and every SEL_B released, so the FDs idle at VRST. After reset it runs one flush frame and holds VALID low until the loop-settle count of 200,000 clocks (20 ms) has expired.
+
+## Operating range
+
+The FD's 1.0 V swing holds 19,000 e- (C_FD of 3.05 fF). A photocurrent I fills it in C_FD x 1.0 V / I, which is the longest integration at that photocurrent. Photocurrents from 1 to 20 pA are in the specification. The row timing above integrates 75.5 us.
+
+| photocurrent | electrons in 75.5 us | longest integration |
+|---|---|---|
+| 1 pA | 471 | 3.0 ms |
+| 4 pA | 1,885 | 760 us |
+| 4.5 pA | 2,120 | 680 us |
+| 20 pA | 9,425 | 150 us |
+
+With the sequencer's fixed 80 us frame, 1 to 20 pA gives 470 to 9,400 e-. The longer integrations in the table need a sequencer that holds a row's reset off for several frames, as the cg and linearity testbenches do with their own timing.
+
+## Results
+
+Every figure here is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C), at 0 and 70 C where the row asks for both. It comes from the CI run of commit af3ff64 (`.ci/run` on a clean clone, both configurations SIGNOFF PASS). "Drawn" means the extracted pixel, col_load and dds with every other block from its schematic.
+
+| row | specification | worst | at | from |
+|---|---|---|---|---|
+| dark and lit pixels read through the whole column | 4 reads | 4 | every corner | drawn |
+| photodiode bias, 1 to 20 pA, FD falling 1.0 V | at most 100 mV | 49.7 mV | ss_cold, 70 C | drawn |
+| the same, 20 mismatch samples | at most 100 mV | 56.7 mV | tt, 70 C | drawn |
+| photodiode bias (stretch) | at most 60 mV | 47.1 mV | ff_hot | drawn |
+| conversion gain | at least 25 uV/e- | 49.8 uV/e- | ss_cold | drawn |
+| read noise | at most 20 e- | 12.0 e- | ss_cold, 70 C | drawn, .noise estimate |
+| read noise (stretch) | at most 12 e- | 11.7 e- | ff_hot | drawn, .noise estimate |
+| FD reset noise, reported | none | 21.1 to 23.6 e- | every corner | drawn |
+| linearity, eight exposures | at most 1% of 1.0 V | 0.57% | ss_cold | drawn |
+| column offset, 30 samples | sigma at most 1.5 mV | 0.87 mV | tt | drawn |
+| loop settling after a supply ramp | at most 20 ms | 14.6 ms | ss_cold | schematic |
+| bias start-up | at most 1 ms | 0.72 ms | ss_cold | schematic |
+| loop phase margin | at least 60 deg | 82.6 deg | tt | drawn pixel |
+| power of loop, column and level shifters | at most 160 uW | 46.8 uW | tt | drawn |
+| model's conversion gain against the transistors' | within 3% | 0.61% | ff_hot | model and drawn |
+| sequencer testbench around the model | no failure | 0 | no corner | model |
+| unknown outputs after reset | none | 0 | no corner | RTL |
+| stock flow on sky130hd: routing violations | none | 0 | routed | flow |
+| setup slack, slow and fast, 5% derate | at least 0 | 77.4 ns | routed | flow |
+| hold slack, slow and fast, 5% derate | at least 0 | 0.12 ns | routed | flow |
+| conversion gain of the drawn core | at least 25 uV/e- | 49.3 uV/e- | ss_cold | extracted core |
+
+The design's own rows, in the same run:
+
+| row | limit | worst | at | from |
+|---|---|---|---|---|
+| dark pixel after a bright row, other columns' reset charge changed | within 10 mV | 1.99 mV | ss_cold | drawn |
+| VRST at RST release after a row's reset charge | within 0.2 mV | 0.047 mV | ss_cold | drawn |
+| column load's headroom at the reset sample | at least 50 mV | 309 mV | ss_cold | drawn |
+| FD after reset | 1.25 to 1.35 V | 1.292 V | ff_hot, 0 C | drawn |
+| FD reset level against VDDA | within 0.05 V/V | -0.021 V/V | ss_cold | drawn |
+| reset reference's phase margin | at least 60 deg | 89.4 deg | ff_hot | schematic |
+| reset reference's start-up | at most 20 ms | 6.4 ms | ss_cold | schematic |
+| level-shifter delay | at most 20 ns | 4.1 ns | ss_cold | schematic |
+| level-shifter delay in the sequenced harness | at most 20 ns | 3.5 ns | ss_cold | schematic |
+
+Read noise is the root sum of these terms, each referred to the FD. The ranges run over the three corners and both temperature ends (noise bench, same run).
+
+| term | e- rms |
+|---|---|
+| gate line, 1 pA over its longest integration | 8.4 to 9.5 |
+| VRST at the pair's two resets | 4.3 to 5.2 |
+| pixel follower, select and column load | 3.3 to 3.9 |
+| kT/C of C_S1 and C_R1 | 2.2 to 2.7 |
+| kT/C of C_S2 and C_R2 | 2.3 to 2.9 |
+| second-buffer followers and sinks | 2.2 to 2.7 |
+
+Every bench also ran once outside CI at the crossings of the process, supply and temperature ranges, and every row held there except the read-noise stretch row, which reads 12.5 to 13.6 e- at three of them (doc/crossings.md).
+
+## Main curves
+
+The curves are drawn by `doc/plots.tcl` (`make plots`) from the CI run named under Results and from the record targets, which run outside CI (`make records`, `make lag`, `make model-records`). Each caption names its source.
+
+![Photodiode bias against photocurrent](plots/pd_bias.png)
+
+Photodiode bias against photocurrent at 0 and 70 C, with the FD at mid swing, on the extracted pixel (`make records`). The bias falls about 20 mV for each doubling of the photocurrent and crosses 0 V near 5 pA. The worst point is 49.5 mV at 1 pA at ss, 70 C, against the 100 mV limit (dotted).
+
+![Linearity](plots/linearity.png)
+
+Deviation from the best-fit line, in % of the FD's 1.0 V, of the model's 64-point sweep (lines) and the linearity testbench's eight exposures on transistors (points), at 18.5 pA, from the CI run.
+
+![Photon transfer](plots/ptc.png)
+
+Variance of the model's pair against its mean over eight exposures at 20 pA, 512 seeded reads each, at tt (`make model-records`). The slope gives the conversion gain back to within 8% (doc/model.md).
+
+![Read-noise terms](plots/noise_terms.png)
+
+Read-noise terms at 70 C, referred to the FD, from the CI run. The gate line's term is its worst case, 1 pA over its longest integration of 3 ms, and is almost all replica shot noise.
+
+![Loop gain and phase](plots/loop_gain.png)
+
+Loop gain and phase at the three corners, into the array's gate line, with the slew boost off (`make records`).
+
+![Phase margin against gate-line load](plots/pm_load.png)
+
+Phase margin against the gate line's capacitance, from 1/256 of the array's line to twice it (`make records`). The loop keeps 60 degrees from about 112 pF up (a fifth of the array's 594 pF) at every corner, so a shorter gate line needs capacitance added on VCONT.
+
+![Start-up](plots/startup.png)
+
+VCONT after VDDA ramps of 0.5 ms and 5 ms at tt (`make records`, schematic loop). VCONT is within 2 mV of its final 0.376 V 8.9 ms and 13.0 ms from the start of the ramp.
+
+![Lag](plots/lag.png)
+
+Charge of the frames after a photocurrent step at tt, on the extracted pixel (points, `make lag`) and in the model (lines, the model bench of the CI run).
+
+## Lag
+
+The photodiode settles to a new bias with the time constant C_PD/g_s of its common gate, about 60 us at 4 pA, so a change of light leaves charge behind for several 80 us frames. These figures are from transistor runs of the extracted pixel (`make lag`, doc/lag.md). The first-frame figures are the charge that the frame lacks or carries beyond its settled value.
+
+| step | first frame at tt | frames to settle (tt, ss_cold, ff_hot) |
+|---|---|---|
+| dark to 4 pA | 1,919 e- short | 9, 10, 7 |
+| 4 pA to dark | 1,371 e- over | not within 10 e- after 60 frames |
+| 4 to 20 pA | 3,109 e- short | 2, 2, 2 |
+| 20 to 4 pA | 2,594 e- over | 5, 5, 4 |
+| one frame at 100 pA, then 4 pA | 6,831 e- over | 5, 5, 5 |
+
+A frame has settled when it is within 1% or 10 e- of its steady charge, whichever is larger. After a step into darkness the residue falls roughly as one over the frame count and is still 22 to 39 e- after 60 frames. Over-exposure clamps the FD below ground, and the next frame reads high. The model reproduces these steps within 11% in the first frame (doc/model.md).
+
+## Limits of this design
+
+Every row of the specification is met at the corners. The plan's budgets that this design misses are listed in `signoff/pending`, with their figures:
+
+- The OTA's DC gain is 24 to 58 dB against its 60 dB budget, and its output floor leaves VCONT less than the budgeted 50 mV above it at 70 C. The photodiode bias still stays within 50 mV at every corner (56.7 mV in the worst mismatch sample). Five attempts are recorded in the note loop-ota-floor.
+- PDREP sits 2.9 mV from 0 V at ss_cold and 70 C against a 2 mV budget.
+- The gate-line noise is 9.5 e- at ss_cold and 70 C against a 9 e- budget, and read noise misses the 12 e- stretch row at three crossings (12.5 to 13.6 e-).
+- The column line carries about 3 pF of unselected pixels' wells, so the column load runs at 4 uA.
+- The loop draws 13.0 uW against its 10 uW share, the column offset sigma is 0.73 to 0.87 mV against 0.8 mV, and the linearity at ss_cold is 0.57% against 0.5%. All three are within their rows.
+- VRST spreads with 18 mV sigma over mismatch, so the FD's 1.30 +/- 0.05 V window holds to 2.6 sigma, and no trim is built.
+- The loop needs at least about 112 pF on VCONT for 60 degrees of phase margin.
+- The photon-transfer slope of the model is 8% below its conversion gain over three seeds.
+- col_load (19.3 um) and dds (21.2 um) are drawn wider than the 11 um pixel pitch.
