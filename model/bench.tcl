@@ -8,7 +8,6 @@ set dir $env(SIGNOFF_DIR)
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 set thermal [expr {1.380649e-23 * $kelvin / 1.602177e-19}]
 set parameters [file join $dir params.txt]
-if {[llength $argv] > 0} {set parameters [file normalize [lindex $argv 0]]}
 
 # SIMULATOR SET-UP
 # hsa mode keeps the kit's 5 V devices as the sign-off runs use them.
@@ -87,7 +86,6 @@ set fd_levels {}
 set col_levels {}
 set held_levels {}
 set out_levels {}
-set r1_offsets {}
 set r2_raw {}
 foreach slot $slots {
     lassign $slot index fd_sig col_sig held_s fd_rst col_rst held_r sample_s sample_r
@@ -119,10 +117,9 @@ set fd_floor [tcl::mathfunc::min {*}$fd_levels]
 set log [spice noise]
 set noise [analysis::figures $log]
 set chain 0.0
-foreach term {column_line_e buffer_e gate_line_e} {
+foreach term {column_line_e buffer_e gate_line_e vrst_e} {
     set chain [expr {$chain + [analysis::figure $noise $term] ** 2}]
 }
-if {[dict exists $noise vrst_e]} {set chain [expr {$chain + [dict get $noise vrst_e] ** 2}]}
 set chain [expr {sqrt($chain)}]
 
 # PARAMETER FILE

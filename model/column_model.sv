@@ -225,13 +225,13 @@ module column_model #(
     endfunction
 
     // INITIAL STATE
-    // Each PD starts at its steady bias and each FD at VRST, as the pixels idle in reset.
+    // Each pixel starts dark at its measured bias, with its FD at VRST as the pixels idle in reset.
     initial begin
         read_parameters();
         for (int i = 0; i < 4; i++) begin
             photocurrent[i] = 0.0;
             v_fd[i] = vrst_v;
-            v_pd[i] = pd_v0 + pd_drain * (vrst_v - 0.8);
+            v_pd[i] = pd_dark_v;
             released[i] = 0.0;
         end
     end

@@ -24,7 +24,9 @@ Every locked row and every project row was met at every crossing, at 0 and 70 C 
 asks for both. The read-noise stretch row (12 e-) is missed at three crossings. Each cell below is
 the figure nearest its limit over the temperatures run at that crossing. The noise row comes from a
 later run of the noise bench alone at the same crossings, after it was weighted over each
-integration (finding T5), on the netlists of commit 3d9fe4b.
+integration (finding T5), on the netlists of commit 3d9fe4b. The model row comes from a run of the
+model bench alone at the crossings (run build/signoff/crossings_model, the code of commit 05375fe with
+the model bench's last clean-up), whose transistor chain is the cg testbench of that corner.
 
 | figure | ff_hot_low | fs_cold_high | fs_cold_low | sf_cold_low | sf_hot_high | ff_hot_res_high | ss_cold_res_low |
 |---|---|---|---|---|---|---|---|
@@ -44,6 +46,7 @@ integration (finding T5), on the netlists of commit 3d9fe4b.
 | linearity.inl_pct | 0.436 | 0.462 | 0.454 | 0.36 | 0.439 | 0.465 | 0.46 |
 | offset.offset_mv | -0.039 | -0.288 | -0.191 | 0.36 | -0.245 | 0.014 | -0.393 |
 | noise.read_noise_e | 10.7 | 12.9 | 12.5 | 10.9 | 11.1 | 10.5 | 13.6 |
+| model.cg_error_pct | 0.649 | 0.108 | 0.21 | 0.144 | 0.95 | 0.604 | 0.102 |
 | reset_supply.fd_reset_level_v | 1.3 | 1.29 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 |
 | reset_supply.reset_supply_sensitivity_v_per_v | -0.0127 | -0.00645 | -0.0293 | -0.0163 | -0.00654 | -0.00566 | -0.0273 |
 | rst_ref_ac.pm_deg | 89.6 | 89.5 | 90 | 89.8 | 89.5 | 89.6 | 89.8 |

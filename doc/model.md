@@ -21,7 +21,7 @@ The readout is a chain of fitted transfers:
 - At SHS, V_CS1 = a + b V_COL, plus the kT/C of C_S1 and one sample of the chain noise. At SHR, V_CR1 = a_R + b V_COL, plus the kT/C of C_R1.
 - OUTS = g(V_CS1) and OUTR = g(V_CR1) + d_R, where g is a quadratic of the second buffer with its transfer switch. At XFER's falling edge each output adds the kT/C of C_S2 or C_R2.
 
-The chain noise is the root sum of the noise bench's column, buffer and gate-line terms (and VRST's where the bench prints it), referred to the FD in electrons.
+The chain noise is the root sum of the noise bench's column, buffer, gate-line and VRST terms, referred to the FD in electrons.
 
 ## Parameters
 
