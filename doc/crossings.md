@@ -25,8 +25,8 @@ asks for both. The read-noise stretch row (12 e-) is missed at three crossings. 
 the figure nearest its limit over the temperatures run at that crossing. The noise row comes from a
 later run of the noise bench alone at the same crossings, after it was weighted over each
 integration (finding T5), on the netlists of commit 3d9fe4b. The model row comes from a run of the
-model bench alone at the crossings (run build/signoff/crossings_model, the code of commit 05375fe with
-the model bench's last clean-up), whose transistor chain is the cg testbench of that corner.
+model bench alone at the crossings (run build/signoff/crossings_model, started on the code of commit 05375fe
+before the model bench's last clean-up), whose transistor chain is the cg testbench of that corner.
 
 | figure | ff_hot_low | fs_cold_high | fs_cold_low | sf_cold_low | sf_hot_high | ff_hot_res_high | ss_cold_res_low |
 |---|---|---|---|---|---|---|---|
