@@ -45,7 +45,7 @@ A row takes 200 clocks of 100 ns and a frame four rows, 80 us. In row i's slot:
 | 0 | SEL_B[i] low |
 | 15 | XFER of the previous row's pair opens |
 | 20 to 30 | SHS, the signal sample |
-| 35 to 75 | RST[i], which ends row i's integration and starts the next |
+| 35 to 75 | RST[i], which resets the FD. Its fall starts row i's next integration |
 | 85 to 95 | SHR, the reset sample |
 | 100 | SEL_B[i] high |
 | 105 | XFER closes, and stays closed until clock 15 of the next slot |
