@@ -23,7 +23,9 @@ electrons.
 
 The core (two pixels, the column load and the dds slice) is drawn in Magic Tcl, and every bench
 simulates the extracted pixel, col_load and dds. The other blocks are simulated from their
-schematics.
+schematics. A real-number SystemVerilog model of the column (doc/model.md) takes its parameters
+from block runs at each corner and stands in for the column around the sequencer. The datasheet is
+doc/datasheet.md.
 
 ![The drawn core](doc/core_layout.png)
 
