@@ -31,8 +31,9 @@ doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from the CI run of commit af3ff64 (`.ci/run` on a clean clone with an
-empty HOME, both configurations, 482 s of wall time on 8 cores), at the corners tt (3.3 V, 27 C),
+Every figure below comes from the CI run of commit 06e12cb (`.ci/run` on a clean clone with an
+empty HOME, both configurations, 483 s of wall time on 8 cores), which gave the same figures as the
+run of commit af3ff64 to four digits, at the corners tt (3.3 V, 27 C),
 ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Rows with temperatures also run each corner
 at 0 and 70 C. "Worst" is the figure nearest its limit, and the corner where it occurred. The
 netlist column says what the bench simulates: "drawn" means the extracted layouts of pixel,
@@ -133,8 +134,8 @@ prints.
 | `make noise-weighting` | the seeded transient check of the gate-line noise weighting, outside CI |
 | `make plots PLOTS_RUN=...` | the datasheet's curves in doc/plots from a sign-off run and the records |
 
-`.ci/run` took 482 s of wall time on 8 cores for the whole check on a clean clone with an empty
-HOME (commit af3ff64), every bench of a configuration running at once. The longest single runs are
+`.ci/run` took 483 s of wall time on 8 cores for the whole check on a clean clone with an empty
+HOME (commit 06e12cb, and 482 s for af3ff64), every bench of a configuration running at once. The longest single runs are
 the model bench (143 to 163 s a corner), frame (121 to 142 s) and the flow (92 to 96 s).
 Each bench's time-out (`minutes`) is at least four times its single run.
 

@@ -68,7 +68,7 @@ With the sequencer's fixed 80 us frame, 1 to 20 pA gives 470 to 9,400 e-. The lo
 
 ## Results
 
-Every figure here is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C), at 0 and 70 C where the row asks for both. It comes from the CI run of commit af3ff64 (`.ci/run` on a clean clone, both configurations SIGNOFF PASS). "Drawn" means the extracted pixel, col_load and dds with every other block from its schematic.
+Every figure here is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C), at 0 and 70 C where the row asks for both. It comes from the CI run of commit 06e12cb (`.ci/run` on a clean clone, both configurations SIGNOFF PASS), whose figures equal those of the run of commit af3ff64 that the curves were drawn from. "Drawn" means the extracted pixel, col_load and dds with every other block from its schematic.
 
 | row | specification | worst | at | from |
 |---|---|---|---|---|
