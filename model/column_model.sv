@@ -37,68 +37,25 @@ module column_model #(
     real r2_d;
     real c_s1_f, c_s2_f;
     real chain_noise_e;
+    real ut;             // thermal voltage at the corner's temperature
+    real chain_sigma_v;  // the chain noise at the FD, in volts
 
-    localparam int COUNT = 39;
-    bit [COUNT-1:0] seen;
+    // The file's lines, each used by exactly one name below
+    localparam int LINES = 64;
     string path;
+    string keys [LINES];
+    real   values [LINES];
+    bit    used [LINES];
+    int    entries = 0;
 
-    string names [COUNT] = '{
-        "temperature_k", "vrst_v", "fd_reset_v", "select_step_v", "cfd_0", "cfd_1",
-        "cfd_2", "dark_offset_v", "dark_rate_v_per_s", "pd_v0", "pd_slope_v", "pd_drain",
-        "cpd_0", "cpd_1", "cpd_low_v", "cpd_high_v", "cx_0", "cx_1", "fd_clamp_is_a", "fd_clamp_n", "pd_dark_v", "junction_is_a", "junction_n", "follower_0", "follower_1",
-        "follower_2", "follower_3", "fd_floor_v", "s1_a", "s1_b", "r1_a",
-        "buffer_0", "buffer_1", "buffer_2", "r2_d", "c_s1_f", "c_s2_f",
-        "chain_noise_e", "vcont_v"
-    };
-
-    task automatic set_parameter(input string key, input real value);
-        int index = -1;
-        for (int i = 0; i < COUNT; i++)
-            if (key == names[i]) index = i;
-        if (index < 0) $fatal(1, "column_model: unknown parameter %s in %s", key, path);
-        seen[index] = 1'b1;
-        case (index)
-            0: temperature_k = value;
-            1: vrst_v = value;
-            2: fd_reset_v = value;
-            3: select_step_v = value;
-            4: cfd[0] = value;
-            5: cfd[1] = value;
-            6: cfd[2] = value;
-            7: dark_offset_v = value;
-            8: dark_rate_v_per_s = value;
-            9: pd_v0 = value;
-            10: pd_slope_v = value;
-            11: pd_drain = value;
-            12: cpd[0] = value;
-            13: cpd[1] = value;
-            14: cpd_low_v = value;
-            15: cpd_high_v = value;
-            16: cx[0] = value;
-            17: cx[1] = value;
-            18: fd_clamp_is_a = value;
-            19: fd_clamp_n = value;
-            20: pd_dark_v = value;
-            21: junction_is_a = value;
-            22: junction_n = value;
-            23: follower[0] = value;
-            24: follower[1] = value;
-            25: follower[2] = value;
-            26: follower[3] = value;
-            27: fd_floor_v = value;
-            28: s1_a = value;
-            29: s1_b = value;
-            30: r1_a = value;
-            31: buffer[0] = value;
-            32: buffer[1] = value;
-            33: buffer[2] = value;
-            34: r2_d = value;
-            35: c_s1_f = value;
-            36: c_s2_f = value;
-            37: chain_noise_e = value;
-            default: ;  // vcont_v is recorded, not used: the bias law already holds the loop's VCONT
-        endcase
-    endtask
+    function automatic real parameter_value(input string key);
+        for (int i = 0; i < entries; i++)
+            if (keys[i] == key) begin
+                used[i] = 1'b1;
+                return values[i];
+            end
+        $fatal(1, "column_model: %s lacks parameter %s", path, key);
+    endfunction
 
     task automatic read_parameters();
         int    file, count;
@@ -113,10 +70,54 @@ module column_model #(
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
             count = $sscanf(line, "%s %f", key, value);
             if (count != 2) $fatal(1, "column_model: unreadable line in %s: %s", path, line);
-            set_parameter(key, value);
+            if (entries == LINES) $fatal(1, "column_model: more than %0d parameters in %s", LINES, path);
+            keys[entries] = key;
+            values[entries] = value;
+            used[entries] = 1'b0;
+            entries++;
         end
         $fclose(file);
-        if (seen != '1) $fatal(1, "column_model: %s lacks parameters (mask %b)", path, seen);
+
+        temperature_k     = parameter_value("temperature_k");
+        vrst_v            = parameter_value("vrst_v");
+        fd_reset_v        = parameter_value("fd_reset_v");
+        select_step_v     = parameter_value("select_step_v");
+        cfd[0]            = parameter_value("cfd_0");
+        cfd[1]            = parameter_value("cfd_1");
+        cfd[2]            = parameter_value("cfd_2");
+        dark_offset_v     = parameter_value("dark_offset_v");
+        dark_rate_v_per_s = parameter_value("dark_rate_v_per_s");
+        pd_v0             = parameter_value("pd_v0");
+        pd_slope_v        = parameter_value("pd_slope_v");
+        pd_drain          = parameter_value("pd_drain");
+        cpd[0]            = parameter_value("cpd_0");
+        cpd[1]            = parameter_value("cpd_1");
+        cpd_low_v         = parameter_value("cpd_low_v");
+        cpd_high_v        = parameter_value("cpd_high_v");
+        cx[0]             = parameter_value("cx_0");
+        cx[1]             = parameter_value("cx_1");
+        fd_clamp_is_a     = parameter_value("fd_clamp_is_a");
+        fd_clamp_n        = parameter_value("fd_clamp_n");
+        pd_dark_v         = parameter_value("pd_dark_v");
+        junction_is_a     = parameter_value("junction_is_a");
+        junction_n        = parameter_value("junction_n");
+        for (int i = 0; i < 4; i++) follower[i] = parameter_value($sformatf("follower_%0d", i));
+        fd_floor_v        = parameter_value("fd_floor_v");
+        s1_a              = parameter_value("s1_a");
+        s1_b              = parameter_value("s1_b");
+        r1_a              = parameter_value("r1_a");
+        for (int i = 0; i < 3; i++) buffer[i] = parameter_value($sformatf("buffer_%0d", i));
+        r2_d              = parameter_value("r2_d");
+        c_s1_f            = parameter_value("c_s1_f");
+        c_s2_f            = parameter_value("c_s2_f");
+        chain_noise_e     = parameter_value("chain_noise_e");
+        void'(parameter_value("vcont_v"));  // recorded, not used: the bias law already holds the loop's VCONT
+
+        for (int i = 0; i < entries; i++)
+            if (!used[i]) $fatal(1, "column_model: unknown parameter %s in %s", keys[i], path);
+
+        ut = K * temperature_k / Q;
+        chain_sigma_v = chain_noise_e * Q / c_fd(fd_reset_v);
     endtask
 
     // NOISE SOURCES
@@ -167,8 +168,7 @@ module column_model #(
     real g_clamp;
 
     function automatic real i_clamp(input real v_fd_now);
-        real ut, arg;
-        ut = K * temperature_k / Q;
+        real arg;
         arg = -v_fd_now / (fd_clamp_n * ut);
         if (arg > 40.0) arg = 40.0;
         g_clamp = fd_clamp_is_a * $exp(arg) / (fd_clamp_n * ut);
@@ -185,8 +185,7 @@ module column_model #(
     real g_source, g_drain;
 
     function automatic real i_cg(input real v_pd_now, input real v_fd_now);
-        real ut, drive, drain, forward, reverse;
-        ut = K * temperature_k / Q;
+        real drive, drain, forward, reverse;
         drive = (pd_v0 + pd_drain * (v_fd_now - 0.8) - v_pd_now) / pd_slope_v;
         drain = -(v_fd_now - v_pd_now) / ut;
         if (drive > 40.0) drive = 40.0;
@@ -202,8 +201,7 @@ module column_model #(
     real g_junction;
 
     function automatic real i_junction(input real v_pd_now);
-        real ut, arg;
-        ut = K * temperature_k / Q;
+        real arg;
         arg = -v_pd_now / (junction_n * ut);
         if (arg > 40.0) arg = 40.0;
         if (arg <= 0.0) begin
@@ -246,8 +244,8 @@ module column_model #(
     endtask
 
     // CHARGE BALANCE OF EACH PIXEL
-    // C_PD dV_PD/dt = I_CG + I_J - I_PH and C_FD dV_FD/dt = -I_CG, each current with its full shot
-    // noise. The common gate's own shot noise makes the charge that crosses it a Poisson count.
+    // C_PD dV_PD/dt = I_CG + I_J - I_PH, each current with its full shot noise. The common gate's
+    // own shot noise makes the charge that crosses it a Poisson count.
     real dt;
     initial dt = STEP_NS * 1e-9;
 
@@ -312,16 +310,13 @@ module column_model #(
     // FIRST SAMPLING STAGE
     // The followers' and gate line's noise, referred to the FD, is added once a pair at SHS.
     real cs1, cr1;
-    real chain_sigma_v;
     initial begin
         cs1 = 0.0;
         cr1 = 0.0;
     end
 
-    always @(negedge shs) begin
-        chain_sigma_v = chain_noise_e * Q / c_fd(fd_reset_v);
+    always @(negedge shs)
         cs1 = s1_a + s1_b * column() + noise($sqrt(K * temperature_k / c_s1_f)) + noise(chain_sigma_v);
-    end
 
     always @(negedge shr)
         cr1 = r1_a + s1_b * column() + noise($sqrt(K * temperature_k / c_s1_f));
