@@ -71,7 +71,7 @@ sim: all
 # CROSSINGS OUTSIDE CI
 # Every bench of the sign-off configuration at the seven crossings, without mismatch samples.
 CROSSINGS := ff_hot_low,fs_cold_high,fs_cold_low,sf_cold_low,sf_hot_high,ff_hot_res_high,ss_cold_res_low
-CROSSING_BENCHES := frame power loop_ac startup pdbias cg linearity offset noise ls controls reset_supply rst_ref_ac rst_ref_startup
+CROSSING_BENCHES := frame power loop_ac loop_ac_small filter startup pdbias pdspread cg linearity offset noise ls controls reset_supply rst_ref_ac rst_ref_startup
 
 crossings: all
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
@@ -106,6 +106,7 @@ check: all test
 test:
 	tclsh tests/model_test.tcl
 	tclsh tests/flow_test.tcl
+	tclsh tests/noise_test.tcl
 	tclsh tb/seq.tcl +strict
 
 clean:

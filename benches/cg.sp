@@ -14,7 +14,8 @@ vddls VDDA_LS 0 {vdd}
 
 * LOOP, GATE LINE AND BIAS LINES
 * The column hangs at the far end of the gate line, as in the IP.
-xloop PDREP VCONT_NEAR VBP VBN VDDA_BIAS 0 loop
+xloop PDREP VLOOP VCONT_NEAR BYPASS VBP VBN VDDA_BIAS 0 loop
+vbypass BYPASS 0 0
 xgate_line VCONT_NEAR VCONT 0 gate_line
 xbias_lines VBP VBN VDDA_BIAS 0 bias_lines
 irep PDREP 0 5p
@@ -22,7 +23,7 @@ irep PDREP 0 5p
 * DEVICE UNDER TEST
 xcolumn PD0 PD1 PD2 PD3 FD0 FD1 FD2 FD3 VCONT RST0 RST1 RST2 RST3 SEL_B0 SEL_B1 SEL_B2 SEL_B3
 + SHS SHS_B SHR SHR_B XFER XFER_B VRST OUTS OUTR VBP VBN VDDA 0 column
-xrst_ref VRST VDDA_REF 0 rst_ref
+xrst_ref VRST BYPASS VDDA_REF 0 rst_ref
 couts OUTS 0 0.5p
 coutr OUTR 0 0.5p
 
@@ -80,9 +81,14 @@ xrow2 VRST RST2 FD_ROW2 0 vrst_row
 xrow3 VRST RST3 FD_ROW3 0 vrst_row
 
 .save v(OUTS) v(OUTR) v(FD0) v(FD1) v(VRST) v(xcolumn.COL) v(VBP) v(VBN) i(vddcol) i(vddref)
-+ v(VCONT) v(PD0) v(PD1) v(PDREP)
-* The bias block's VBP diode has the load unit's geometry and current density, so its V_DSAT is the load's.
-.save @m.xloop.xbias.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
++ v(VCONT) v(PD0) v(PD1) v(PDREP) v(COL_PROBE) i(vddprobe)
+
+* COLUMN LOAD PROBE
+* A second drawn load on the column's VBP, with its own supply so the power figures stay the column's.
+* After the reads its drain is swept from COL's level at the reset sample up to VDDA.
+vddprobe VDDA_PROBE 0 {vdd}
+vcol_probe COL_PROBE 0 {vdd/2}
+xload_probe COL_PROBE VBP VDDA_PROBE col_load
 
 .control
 tran 10n 450u
@@ -96,7 +102,6 @@ meas tran fd1_sig find v(FD1) at=432.4u
 meas tran fd1_rst find v(FD1) at=438.4u
 meas tran d1 find dout at=449.3u
 meas tran col_rst find v(xcolumn.COL) at=438.4u
-meas tran load_vdsat find @m.xloop.xbias.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] at=438.4u
 
 * LOOP AND PHOTODIODES
 meas tran vcont find v(VCONT) at=432.4u
@@ -129,7 +134,6 @@ let gain = (d1 - d0)/(swing1 - swing0)
 let cfd = 1e15*1.602177e-19*(n1 - n0)/(swing1 - swing0)
 let residual = 1000*(vrst_before - vrst_release)
 let droop = 1000*(vrst_before - vrst_low)
-let headroom = 1000*(vdd - col_rst - abs(load_vdsat))
 let pcol = -1e6*vdd*icol
 let pref = -1e6*vdd*iref
 if (swing1 - swing0) < 0.1
@@ -154,9 +158,6 @@ echo "out_10000e_mv = $&d1mv"
 echo "fd_swing_2000e_v = $&swing0"
 echo "fd_swing_10000e_v = $&swing1"
 echo "col_reset_v = $&col_rst"
-echo "col_headroom_mv = $&headroom"
-let vdsat_mv = 1000*abs(load_vdsat)
-echo "col_load_vdsat_mv = $&vdsat_mv"
 let pd_high = max(pd0_max, pd1_max)
 let pd_low = min(pd0_min, pd1_min)
 if abs(pd_high) >= abs(pd_low)
@@ -173,5 +174,37 @@ echo "vbp_gate_drive_v = $&vbp_drop"
 echo "vbn_v = $&vbn"
 echo "column_power_uw = $&pcol"
 echo "rst_ref_power_uw = $&pref"
+
+* COLUMN LOAD HEADROOM
+* The load's saturation edge is taken as the V_DS at which its output conductance has doubled from its
+* value at the reset sample, and the headroom is its V_DS there less that edge.
+* The sweep stops 20 mV under VDDA, where the load is deep in its linear region.
+let col_stop = vdd - 0.02
+set col_top = $&col_rst
+set col_end = $&col_stop
+dc vcol_probe $col_top $col_end 5m
+let vds_load = vdd - v(COL_PROBE)
+let i_load = abs(i(vddprobe))
+let g_load = abs(deriv(i_load))
+let i_read = i_load[0]
+let vds_read = vds_load[0]
+let g_read = mean(g_load[1,5])
+let g_edge = 2*g_read
+let vdsat_load = -1
+meas dc vdsat_load find vds_load when g_load=$&g_edge rise=1
+if vdsat_load <= 0 | vdsat_load >= vds_read
+  echo "error: the column load's output conductance did not double below its read level"
+  quit 1
+end
+let headroom = 1000*(vds_read - vdsat_load)
+let vds_mv = 1000*vds_read
+let vdsat_mv = 1000*vdsat_load
+let i_load_ua = 1e6*i_read
+let g_read_ns = 1e9*g_read
+echo "col_headroom_mv = $&headroom"
+echo "col_load_vds_mv = $&vds_mv"
+echo "col_load_vdsat_mv = $&vdsat_mv"
+echo "col_load_current_ua = $&i_load_ua"
+echo "col_load_gds_ns = $&g_read_ns"
 .endc
 .end

@@ -8,14 +8,19 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * SEQUENCER, SHIFTERS AND LINES
-xdrive rst_in0 rst_in1 rst_in2 rst_in3 sel_in0 sel_in1 sel_in2 sel_in3 shs_in shr_in xfer_in valid 0
+xdrive rst_in0 rst_in1 rst_in2 rst_in3 sel_in0 sel_in1 sel_in2 sel_in3 shs_in shr_in xfer_in filt_in valid 0
 + sequencer_drive release=1u
 xcontrols rst_in0 rst_in1 rst_in2 rst_in3 sel_in0 sel_in1 sel_in2 sel_in3 shs_in shr_in xfer_in
 + rst0 rst1 rst2 rst3 sel_b0 sel_b1 sel_b2 sel_b3 shs shs_b shr shr_b xfer xfer_b vddd vdda 0 controls
 xloads rst0 rst1 rst2 rst3 sel_b0 sel_b1 sel_b2 sel_b3 shs shs_b shr shr_b xfer xfer_b 0 control_loads
 
+* FILTER BYPASS
+* The bench's sequencer settles after 20 clocks, so FILT rises a few us after release and the bypass opens.
+xfilt filt_in filt bypass vddd vdda 0 ls_safe
+cbypass bypass 0 50f
+
 .save v(vdda) v(vddd) v(rst_in0) v(shs_in) v(rst0) v(rst1) v(rst2) v(rst3) v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3)
-+ v(shs) v(shs_b) v(shr) v(xfer) v(xfer_b) v(valid) i(vdda) i(vddd)
++ v(shs) v(shs_b) v(shr) v(xfer) v(xfer_b) v(valid) i(vdda) i(vddd) v(filt_in) v(bypass)
 
 .control
 tran 5n 96u
@@ -31,6 +36,10 @@ foreach line rst0 rst1 rst2 rst3 sel_b0 sel_b1 sel_b2 sel_b3
     echo "error: $line is not at VDDA at the operating point"
     let ok = 0
   end
+end
+if abs(v(bypass)[0] - supply) > 0.05
+  echo "error: the bypass is not closed at the operating point"
+  let ok = 0
 end
 foreach line shs shr xfer valid
   let level = v($line)[0]
@@ -76,6 +85,14 @@ if valid_peak < 0 | valid_peak > mid_in
   echo "error: VALID rose in the flush frame"
   let ok = 0
 end
+
+* BYPASS OPENED AFTER THE SETTLE COUNT
+let bypass_open = -1
+meas tran bypass_open when v(bypass)=mid_out fall=1
+if bypass_open < 2u | bypass_open > 4u
+  echo "error: the bypass did not open right after the settle count"
+  let ok = 0
+end
 if first_valid < 93u | first_valid > 94u
   echo "error: the first valid pair is not row 0 of the second frame"
   let ok = 0
@@ -113,6 +130,8 @@ if ok = 1
   let first_valid_us = 1e6 * first_valid
   echo "controls_first_valid_us = $&first_valid_us"
   echo "controls_flush_valid_peak_v = $&valid_peak"
+  let bypass_open_us = 1e6 * bypass_open
+  echo "controls_bypass_open_us = $&bypass_open_us"
 else
   quit 1
 end

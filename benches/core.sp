@@ -4,6 +4,7 @@ conversion gain of the drawn core, read through the schematic second buffer
 .include $ROOT/build/netlist/replica.spice
 .include $ROOT/build/netlist/ota.spice
 .include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/filter.spice
 .include $ROOT/build/netlist/rst_ref.spice
 .include $ROOT/spice/loop.spice
 .include $ROOT/spice/array_loads.spice
@@ -19,7 +20,8 @@ vddls VDDA_LS 0 {vdd}
 
 * LOOP, GATE LINE AND BIAS LINES
 * The core hangs at the far end of the gate line, as in the IP.
-xloop PDREP VCONT_NEAR VBP VBN VDDA_BIAS 0 loop
+xloop PDREP VLOOP VCONT_NEAR BYPASS VBP VBN VDDA_BIAS 0 loop
+vbypass BYPASS 0 0
 xgate_line VCONT_NEAR VCONT 0 gate_line
 xbias_lines VBP VBN VDDA_BIAS 0 bias_lines
 irep PDREP 0 5p
@@ -28,7 +30,7 @@ irep PDREP 0 5p
 xcore PD0 PD1 FD0 FD1 VCONT RST0 RST1 SEL_B0 SEL_B1 VRST COL VBP SHS SHS_B SHR SHR_B CS1 CR1
 + VDDA 0 core
 xbuf CS1 CR1 XFER XFER_B OUTS OUTR VBN VDDA 0 buf2
-xrst_ref VRST VDDA_REF 0 rst_ref
+xrst_ref VRST BYPASS VDDA_REF 0 rst_ref
 couts OUTS 0 0.5p
 coutr OUTR 0 0.5p
 

@@ -25,13 +25,28 @@ cadc_s adc_s 0 0.5p
 cadc_r adc_r 0 0.5p
 
 .save v(vdda) v(vddd) v(valid) v(adc_s) v(adc_r) v(outs) v(outr) v(fd0) v(fd1) v(fd2) v(fd3) v(vrst) v(rst0) v(rst1) v(rst2) v(rst3)
-+ v(shs) v(shr) v(vcont) v(pdrep) v(pd0) v(pd1)
++ v(shs) v(shr) v(vcont) v(pdrep) v(pd0) v(pd1) v(xdut.vloop)
 
 .control
 tran 50n 244u
 
-* The frame starts from the operating point with the loop and the reset reference settled.
-if abs(v(pdrep)[0]) > 0.005 | v(vrst)[0] < 1.3 | v(vrst)[0] > 1.7
+* The frame starts from the operating point with the loop and the reset reference settled, so nothing
+* moves before the sequencer's reset is released. A transient op standing in for a failed operating
+* point leaves the loop slewing, and PDREP itself may sit a few mV off 0 V with the OTA's offset.
+let drift = vector(3)
+let t_quiet = 0.9u
+let at_quiet = -1
+meas tran at_quiet find v(xdut.vloop) at=$&t_quiet
+let drift[0] = at_quiet - v(xdut.vloop)[0]
+let at_quiet = -1
+meas tran at_quiet find v(pdrep) at=$&t_quiet
+let drift[1] = at_quiet - v(pdrep)[0]
+let at_quiet = -1
+meas tran at_quiet find v(vrst) at=$&t_quiet
+let drift[2] = at_quiet - v(vrst)[0]
+let start_drift_uv = 1e6*vecmax(abs(drift))
+echo "start_drift_uv = $&start_drift_uv"
+if start_drift_uv > 20 | v(vrst)[0] < 1.3 | v(vrst)[0] > 1.7
   echo "error: the run did not start from the settled loop and reference"
   quit 1
 end

@@ -14,7 +14,8 @@ vddls VDDA_LS 0 {vdd}
 
 * LOOP, GATE LINE AND BIAS LINES
 * The column hangs at the far end of the gate line, as in the IP.
-xloop PDREP VCONT_NEAR VBP VBN VDDA_BIAS 0 loop
+xloop PDREP VLOOP VCONT_NEAR BYPASS VBP VBN VDDA_BIAS 0 loop
+vbypass BYPASS 0 0
 xgate_line VCONT_NEAR VCONT 0 gate_line
 xbias_lines VBP VBN VDDA_BIAS 0 bias_lines
 irep PDREP 0 5p
@@ -22,7 +23,7 @@ irep PDREP 0 5p
 * DEVICE UNDER TEST
 xcolumn PD0 PD1 PD2 PD3 FD0 FD1 FD2 FD3 VCONT RST0 RST1 RST2 RST3 SEL_B0 SEL_B1 SEL_B2 SEL_B3
 + SHS SHS_B SHR SHR_B XFER XFER_B VRST OUTS OUTR VBP VBN VDDA 0 column
-xrst_ref VRST VDDA_REF 0 rst_ref
+xrst_ref VRST BYPASS VDDA_REF 0 rst_ref
 couts OUTS 0 0.5p
 coutr OUTR 0 0.5p
 

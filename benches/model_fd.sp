@@ -7,13 +7,14 @@ model block: floating-diffusion capacitance, reset level and select steps of the
 vdd VDDA 0 {vdd}
 vddd_source VDDD_PAD 0 {vddd}
 rddd VDDD_PAD VDDD 50
-xloop PDREP VCONT VBP VBN VDDA 0 loop
+xloop PDREP VLOOP VCONT BYPASS VBP VBN VDDA 0 loop
+vbypass BYPASS 0 0
 xgate_line VCONT VCONT_FAR 0 gate_line
 xbias_lines VBP VBN VDDA 0 bias_lines
 irep PDREP 0 5p
 
 * RESET REFERENCE ON THE ARRAY'S VRST NET
-xreference VRST VDDA 0 rst_ref
+xreference VRST BYPASS VDDA 0 rst_ref
 xnet VRST 0 vrst_net
 
 * INTEGRATING PIXEL

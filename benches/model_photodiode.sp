@@ -5,7 +5,8 @@ model block: photodiode bias law, its conductance and capacitance, on the common
 
 * LOOP AND GATE LINE
 vdd VDDA 0 {vdd}
-xloop PDREP VCONT VBP VBN VDDA 0 loop
+xloop PDREP VLOOP VCONT BYPASS VBP VBN VDDA 0 loop
+vbypass BYPASS 0 0
 xgate_line VCONT FAR 0 gate_line
 xbias_lines VBP VBN VDDA 0 bias_lines
 irep PDREP 0 5p

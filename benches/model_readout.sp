@@ -9,11 +9,12 @@ model block: readout chain from a driven floating diffusion to the output pair
 * SUPPLIES AND BIAS
 vddcol VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
-xloop PDREP VCONT VBP VBN VDDA 0 loop
+xloop PDREP VLOOP VCONT BYPASS VBP VBN VDDA 0 loop
+vbypass BYPASS 0 0
 xgate_line VCONT VCONT_FAR 0 gate_line
 xbias_lines VBP VBN VDDA 0 bias_lines
 irep PDREP 0 5p
-xrst_ref VRST VDDA 0 rst_ref
+xrst_ref VRST BYPASS VDDA 0 rst_ref
 xnet VRST 0 vrst_net
 couts OUTS 0 0.5p
 coutr OUTR 0 0.5p

@@ -1,5 +1,6 @@
 noise_weighting: seeded transient check of the gate-line noise weighted over an integration
 .include $ROOT/spice/loop.spice
+.include $ROOT/spice/array_loads.spice
 .include $ROOT/benches/photodiode.spice
 
 * SUPPLY AND CONTROL LEVELS
@@ -7,8 +8,12 @@ vdd vdda 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* LOOP
-xloop pdrep vcont vbp vbn vdda 0 loop
+* LOOP AND GATE LINE
+* BYPASS low, so the gate line hangs from VLOOP through the filter as in normal operation.
+xloop pdrep vloop vcont bypass vbp vbn vdda 0 loop
+vbypass bypass 0 0
+xbias_lines vbp vbn vdda 0 bias_lines
+xgl vcont far 0 gate_line
 irep pdrep 0 5p
 
 * REPLICA SHOT NOISE
@@ -27,13 +32,15 @@ vcq vcq 0 0.37
 vpdrq pdrq 0 0
 hrq sense_rep 0 vpdrq 1
 
-* GATE LINE WITH THE INJECTED NOISE
-* vrandom holds a unit Gaussian value for 10 us at a time, drawn from the run's seed. The control block
-* sets the gain of einject from the loop's own noise density at VCONT. In series between the OTA and
-* the line, the source reaches the line through the loop's own pole at f_u, as the loop's noise does.
-vrandom random 0 dc 0 ac 1 trrandom(2 10u 0 1 0)
-einject near vcont random 0 1
-xgl near far 0 gate_line
+* INJECTED LOOP NOISE
+* vrandom holds a unit Gaussian value for 20 us at a time (hold below), drawn from the run's seed. It
+* stays at zero for the first 20 us, so the transient starts from the operating point and the filter has
+* no initial error to settle. ginject puts it on PDREP as a current, where IREP's and the replica CG's
+* shot noise enter, so it reaches the line through the loop and the filter as the loop's own noise does.
+* A source in series with the line's near end would instead see C_F against the line, a shelf of 0.03
+* above 20 Hz.
+vrandom random 0 dc 0 ac 1 trrandom(2 20u 20u 1 0)
+ginject 0 pdrep random 0 0
 
 * PIXELS AT 1 AND 20 PA
 * FDs held at the reset level, so each CG stays in saturation and only the gate moves its PD.
@@ -48,22 +55,29 @@ vfdb fdb 0 1.3
 
 .control
 option noopiter
-set ts = 10e-6
+set hold = 20e-6
 set points = 50
 set fstart = 0.1
 set fstop = 10meg
+set stop = 1.03
+set settle = 30e-3
+set blocks = 20
+
+* benches/noise_weighting.tcl reads every file written here
+set wr_singlescale
+set wr_vecnames
 
 * OPERATING POINT
 op
-let vc = v(vcont)
+let vl = v(vloop)
 let vp = v(pdrep)
-set vcv = $&vc
+set vlv = $&vl
 set vpv = $&vp
 if abs(vp) > 0.02
   echo "noise_weighting: the loop did not settle, PDREP at $&vp V"
   quit 1
 end
-alter vcq dc = $vcv
+alter vcq dc = $vlv
 alter vpdrq dc = $vpv
 op
 let icg = abs(i(vpdrq))
@@ -82,20 +96,29 @@ set r_rep_cgv = $&r_rep_cg
 alter @rn_irep[resistance] = $r_irepv
 alter @rn_rep_cg[resistance] = $r_rep_cgv
 
-* DENSITY OF THE DRIVER
-* The injection is off for this run, so VCONT carries the loop's noise alone. Its density is taken on
-* the plateau between the OTA's flicker corner and f_u.
-alter @einject[gain] = 0
-noise v(vcont) vrandom dec $points $fstart $fstop
+* DENSITY OF THE LOOP
+* The loop's own noise at VLOOP, where it leaves for the filter, referred to the injected current by
+* the input noise of a unit gain. VLOOP carries neither the filter's nor the line's noise. Its plateau
+* lies between the OTA's flicker corner and the PDREP pole, and must be flat within 10%.
+alter @ginject[gain] = 1
+noise v(vloop) vrandom dec $points $fstart $fstop
 setplot previous
 let f = real(frequency)
-let s = onoise_spectrum^2
-let plateau = (f ge 3) & (f le 30)
-let s0 = mean(s*plateau)/mean(plateau)
-let gain = sqrt(s0/(2*$ts))
+let s_in = inoise_spectrum^2
+let plateau = (f ge 20) & (f le 1000)
+let s0 = mean(s_in*plateau)/mean(plateau)
+let high = vecmax(s_in*plateau)
+let low = vecmin(s_in*plateau + (1 - plateau)*high)
+if high > 1.1*low
+  echo "noise_weighting: the loop's noise at VLOOP has no plateau from 20 Hz to 1 kHz ($&low to $&high A^2/Hz)"
+  quit 1
+end
+let gain = sqrt(s0/(2*$hold))
+let shot = 2*echarge*(@irep[dc] + $icgv)
 set gainv = $&gain
 set s0v = $&s0
-alter @einject[gain] = $gainv
+set shotv = $&shot
+alter @ginject[gain] = $gainv
 
 * C_PD OF EACH PIXEL
 alter @vrandom[acmag] = 0
@@ -106,135 +129,73 @@ let cpd_a = abs(imag(1/v(pda)))/(2*pi*1e5)
 let cpd_b = abs(imag(1/v(pdb)))/(2*pi*1e5)
 set cpd_av = $&cpd_a
 set cpd_bv = $&cpd_b
+if (min(cpd_a, cpd_b) < 1e-15) | (max(cpd_a, cpd_b) > 50e-15)
+  echo "noise_weighting: C_PD out of range, $&cpd_a and $&cpd_b F"
+  quit 1
+end
 alter @ipd_a[acmag] = 0
 alter @ipd_b[acmag] = 0
 alter @vrandom[acmag] = 1
 
-* WEIGHTED ESTIMATE
-* The source's spectrum is 2 ts sinc^2(pi f ts) per unit variance, times the transfer to each PD, and is
-* weighted and integrated exactly as in the noise bench.
+* TRANSFER TO EACH PD
+* From vrandom at the sized gain, on the noise bench's grid
 ac dec $points $fstart $fstop
-let f = real(frequency)
-let n = length(f)
-let fa = f[0,n-2]
-let fb = f[1,n-1]
-let df = fb - fa
-let x = pi*f*$ts
-let source = 2*$ts*(sin(x)/x)^2
-compose t_case values 75.5e-6 3.0e-3 75.5e-6 150e-6
-foreach k 0 1 2 3
-  if $k < 2
-    let s = source*abs(v(pda))^2
-    let cpd = $cpd_av
-  else
-    let s = source*abs(v(pdb))^2
-    let cpd = $cpd_bv
-  end
-  let m = 0.5*(s[0,n-2] + s[1,n-1])*df
-  let x = 2*pi*t_case[$k]
-  let w = 2 - 2*(sin(x*fb) - sin(x*fa))/(x*df)
-  let estimate = sqrt(mean(m*w)*(n-1))*cpd/echarge
-  let limit = sqrt(2*mean(m)*(n-1))*cpd/echarge
-  set estimate$k = $&estimate
-  set limit$k = $&limit
-end
+let pda_re = real(v(pda))
+let pda_im = imag(v(pda))
+let pdb_re = real(v(pdb))
+let pdb_im = imag(v(pdb))
+wrdata transfers.data pda_re pda_im pdb_re pdb_im
+
+* MEASURED SCALARS
+let hold_s = $hold
+let c_pd_1pa_f = $cpd_av
+let c_pd_20pa_f = $cpd_bv
+let injected_density = sqrt($s0v)
+let injected_2qi_ratio = $s0v/$shotv
+let injected_sigma_a = $gainv
+print hold_s c_pd_1pa_f c_pd_20pa_f injected_density injected_2qi_ratio injected_sigma_a > scalars.txt
 
 * SEEDED TRANSIENT
-* 600 ms after 10 ms of settling. The change of V_PD over T is taken at every point of a 0.5 us grid,
-* and the record is cut into six blocks for the spread of the mean square.
+* V_PD is resampled on a 0.5 us grid after the settling time, and its change over each lag is taken at
+* every grid point. The record is cut into blocks for the spread of the mean square. The filter starts
+* at its operating point, so the 30 ms dropped cover the loop's and the PDs' poles alone. The filter's
+* slow state (tau about 0.3 s) still builds up over the record, which moves the 3 ms mean square by
+* less than T/(2 tau), 0.6%, at the start and less after.
+delete all
 save v(pda) v(pdb)
-tran 0.5u 610m 0 5u
+tran 0.5u $stop 0 5u
 linearize v(pda) v(pdb)
 let step = 0.5e-6
-let first = 10e-3/step
+let first = $settle/step
 let last = length(v(pda)) - 1
-if last < 610e-3/step - 10
+if last < $stop/step - 10
   echo "noise_weighting: the transient stopped early, $&last points"
   quit 1
 end
+
+* BLOCK MEAN SQUARES
+* Lags of 75.5 us, 3.0 ms, 75.5 us and 150 us, in grid steps
+let block_count = $blocks
+print block_count > blocks.txt
 compose lags values 151 6000 151 300
 foreach k 0 1 2 3
   if $k < 2
     let v_pd = v(pda)
-    let cpd = $cpd_av
   else
     let v_pd = v(pdb)
-    let cpd = $cpd_bv
   end
   let lag = lags[$k]
+  let lag_{$k}_s = lag*step
+  print lag_{$k}_s >> blocks.txt
   let dv = v_pd[first + lag, last] - v_pd[first, last - lag]
-  let count = length(dv)
-  let block = floor(count/6)
-  let block_ms = vector(6)
+  let block = floor(length(dv)/$blocks)
   let b = 0
-  dowhile b < 6
+  dowhile b < $blocks
     let piece = dv[b*block, (b + 1)*block - 1]
-    let block_ms[b] = mean(piece*piece)
+    let ms_{$k}_{$&b} = mean(piece*piece)
+    print ms_{$k}_{$&b} >> blocks.txt
     let b = b + 1
   end
-  let ms = mean(block_ms)
-  let spread = sqrt(mean((block_ms - ms)^2)*6/5)/sqrt(6)/ms
-  let transient = sqrt(ms)*cpd/echarge
-  let error = 0.5*spread
-  set transient$k = $&transient
-  set error$k = $&error
-end
-
-* FIGURES
-* Cases: 1 pA over the frame and over 3.0 ms, 20 pA over the frame and over 150 us.
-compose estimate values $estimate0 $estimate1 $estimate2 $estimate3
-compose transient values $transient0 $transient1 $transient2 $transient3
-compose spread values $error0 $error1 $error2 $error3
-compose limit values $limit0 $limit1 $limit2 $limit3
-let ratio = transient/estimate
-let deviation = abs(ratio - 1)/spread
-let worst = vecmax(deviation)
-let density_uv = 1e6*sqrt($s0v)
-let c_pd_1pa_ff = 1e15*$cpd_av
-let c_pd_20pa_ff = 1e15*$cpd_bv
-let e_1pa_frame = estimate[0]
-let t_1pa_frame = transient[0]
-let r_1pa_frame = ratio[0]
-let s_1pa_frame = spread[0]
-let e_1pa_long = estimate[1]
-let t_1pa_long = transient[1]
-let r_1pa_long = ratio[1]
-let s_1pa_long = spread[1]
-let l_1pa = limit[1]
-let e_20pa_frame = estimate[2]
-let t_20pa_frame = transient[2]
-let r_20pa_frame = ratio[2]
-let s_20pa_frame = spread[2]
-let e_20pa_long = estimate[3]
-let t_20pa_long = transient[3]
-let r_20pa_long = ratio[3]
-let s_20pa_long = spread[3]
-let l_20pa = limit[3]
-echo "driver_density_uv = $&density_uv"
-echo "c_pd_1pa_ff = $&c_pd_1pa_ff"
-echo "c_pd_20pa_ff = $&c_pd_20pa_ff"
-echo "estimate_1pa_frame_e = $&e_1pa_frame"
-echo "transient_1pa_frame_e = $&t_1pa_frame"
-echo "ratio_1pa_frame = $&r_1pa_frame"
-echo "spread_1pa_frame = $&s_1pa_frame"
-echo "estimate_1pa_3ms_e = $&e_1pa_long"
-echo "transient_1pa_3ms_e = $&t_1pa_long"
-echo "ratio_1pa_3ms = $&r_1pa_long"
-echo "spread_1pa_3ms = $&s_1pa_long"
-echo "limit_1pa_e = $&l_1pa"
-echo "estimate_20pa_frame_e = $&e_20pa_frame"
-echo "transient_20pa_frame_e = $&t_20pa_frame"
-echo "ratio_20pa_frame = $&r_20pa_frame"
-echo "spread_20pa_frame = $&s_20pa_frame"
-echo "estimate_20pa_150us_e = $&e_20pa_long"
-echo "transient_20pa_150us_e = $&t_20pa_long"
-echo "ratio_20pa_150us = $&r_20pa_long"
-echo "spread_20pa_150us = $&s_20pa_long"
-echo "limit_20pa_e = $&l_20pa"
-echo "worst_deviation_sigma = $&worst"
-if worst > 3
-  echo "noise_weighting: a transient figure lies $&worst standard errors from its estimate"
-  quit 1
 end
 .endc
 .end

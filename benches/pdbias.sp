@@ -5,8 +5,10 @@ pdbias: photodiode bias of pixels on the common-gate loop while their FD falls 1
 .include $ROOT/benches/photodiode.spice
 
 * LOOP AND GATE LINE
+* The bypass is open, as in normal operation.
 vdd vdda 0 {vdd}
-xloop pdrep vcont vbp vbn vdda 0 loop
+vbypass bypass 0 0
+xloop pdrep vloop vcont bypass vbp vbn vdda 0 loop
 xgl vcont far 0 gate_line
 irep pdrep 0 5p
 
@@ -24,7 +26,7 @@ xpixr pdr fdr far rst_row sel_row vrst_ref col_row vdda 0 pixel
 xpdr pdr 0 photodiode
 ipdr pdr 0 4.5p
 xload col_row vbp vdda col_load
-xreference vrst_ref vdda 0 rst_ref
+xreference vrst_ref bypass vdda 0 rst_ref
 xvrst_net vrst_ref 0 vrst_net
 
 * PIXELS AT 1, 4.5 AND 20 PA
@@ -46,13 +48,14 @@ vsel selb 0 0
 xload_sweep col vbp vdda col_load
 
 * OTA FLOOR
-* The output cascode leaves saturation about 3 kT/q above its folding node.
+* The output cascode leaves saturation about 3 kT/q above its folding node. The OTA drives VLOOP,
+* which VCONT follows through the filter.
 but ut 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
 * The sweep runs first, from the operating point, over every reset level a corner can give. Run after
 * the transient, the loop's DC solution jumped to a false state part way down the sweep.
-save v(pd1) v(pd2) v(pd3) v(fd1) v(pdrep) v(vcont) v(xloop.xota.fr) v(ut)
+save v(pd1) v(pd2) v(pd3) v(fd1) v(pdrep) v(vcont) v(vloop) v(xloop.xota.fr) v(ut)
 dc vrst 1.9 0.1 -0.01
 set sweep_plot = $curplot
 save v(fdr) v(vrst_ref)
@@ -88,7 +91,9 @@ end
 let worst = abs(signed)
 let vc = vecmin(v(vcont)*inside + 10*(1 - inside))
 let floor = vecmax((v(xloop.xota.fr) + 3*v(ut))*inside)
-let margin = 1000*(vc - floor)
+let vl = vecmin(v(vloop)*inside + 10*(1 - inside))
+let margin = 1000*(vl - floor)
+let filter_error = 1000*vecmax(abs(v(vcont) - v(vloop))*inside)
 let pdrep = 1000*vecmax(abs(v(pdrep))*inside)
 let span1 = 1000*(vecmax(v(pd1)*inside - 10*(1 - inside)) - vecmin(v(pd1)*inside + 10*(1 - inside)))
 let span3 = 1000*(vecmax(v(pd3)*inside - 10*(1 - inside)) - vecmin(v(pd3)*inside + 10*(1 - inside)))
@@ -104,6 +109,8 @@ echo "pd_20pa_mv = $&p3"
 echo "pd_fd_sweep_1pa_mv = $&span1"
 echo "pd_fd_sweep_20pa_mv = $&span3"
 echo "vcont_v = $&vc"
+echo "vloop_v = $&vl"
+echo "filter_dc_error_mv = $&filter_error"
 echo "ota_floor_v = $&floor"
 echo "ota_floor_margin_mv = $&margin"
 echo "pdrep_mv = $&pdrep"

@@ -17,12 +17,12 @@ vddd_source vddd_pad 0 {vddd}
 rddd vddd_pad vddd 50
 
 * SEQUENCER
-xdrive rst_in0 rst_in1 rst_in2 rst_in3 sel_in0 sel_in1 sel_in2 sel_in3 shs_in shr_in xfer_in valid 0
+xdrive rst_in0 rst_in1 rst_in2 rst_in3 sel_in0 sel_in1 sel_in2 sel_in3 shs_in shr_in xfer_in filt_in valid 0
 + sequencer_drive release={release}
 
 * IP
 xdut pd0 pd1 pd2 pd3 pdrep vcont vrst
-+ rst_in0 rst_in1 rst_in2 rst_in3 sel_in0 sel_in1 sel_in2 sel_in3 shs_in shr_in xfer_in
++ rst_in0 rst_in1 rst_in2 rst_in3 sel_in0 sel_in1 sel_in2 sel_in3 shs_in shr_in xfer_in filt_in
 + rst0 rst1 rst2 rst3 sel_b0 sel_b1 sel_b2 sel_b3 shs shs_b shr shr_b xfer xfer_b
 + fd0 fd1 fd2 fd3 outs outr vddd vdda 0 enamel_dusk
 

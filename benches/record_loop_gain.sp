@@ -3,13 +3,16 @@ record_loop_gain: loop gain and phase of the common-gate bias loop into the gate
 
 * LOOP FROM ITS LEAVES, BROKEN AT INN
 * Tian's method, as in loop_ac: a series voltage probe and a shunt current probe at the break keep
-* the OTA's input capacitance on PDREP. The boost is off at the settled point.
+* the OTA's input capacitance on PDREP. The boost is off at the settled point, the bypass open and
+* the line behind the filter.
 vdd vdda 0 {vdd}
-xreplica pdrep vcont vdda 0 replica
+vbypass bypass 0 0
+xreplica pdrep vloop vdda 0 replica
 vprobe inn pdrep dc 0 ac 0
 iprobe 0 pdrep dc 0 ac 0
-xota 0 inn pdrep vcont ib vdda 0 ota
+xota 0 inn pdrep vloop ib vdda 0 ota
 xbias vbp vbn ib vdda 0 bias
+xfilter vloop vcont bypass ib vdda 0 filter
 cpdrep pdrep 0 2f
 cib ib 0 5f
 xgl vcont far 0 gate_line

@@ -6,7 +6,8 @@ record_pd_bias: photodiode bias against photocurrent with the loop holding the r
 
 * LOOP AND GATE LINE
 vdd vdda 0 {vdd}
-xloop pdrep vcont vbp vbn vdda 0 loop
+vbypass bypass 0 0
+xloop pdrep vloop vcont bypass vbp vbn vdda 0 loop
 xgl vcont far 0 gate_line
 irep pdrep 0 5p
 

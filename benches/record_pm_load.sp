@@ -2,13 +2,16 @@ record_pm_load: phase margin of the common-gate bias loop against its gate-line 
 .include $ROOT/spice/loop.spice
 
 * LOOP FROM ITS LEAVES, BROKEN AT INN
-* Tian's method, as in loop_ac. Only the line's capacitance is scaled, and its 3 kOhm stays.
+* Tian's method, as in loop_ac, with the bypass open and the line behind the filter. Only the
+* line's capacitance is scaled, and its 3 kOhm stays.
 vdd vdda 0 {vdd}
-xreplica pdrep vcont vdda 0 replica
+vbypass bypass 0 0
+xreplica pdrep vloop vdda 0 replica
 vprobe inn pdrep dc 0 ac 0
 iprobe 0 pdrep dc 0 ac 0
-xota 0 inn pdrep vcont ib vdda 0 ota
+xota 0 inn pdrep vloop ib vdda 0 ota
 xbias vbp vbn ib vdda 0 bias
+xfilter vloop vcont bypass ib vdda 0 filter
 cpdrep pdrep 0 2f
 cib ib 0 5f
 xgl vcont far 0 gate_line

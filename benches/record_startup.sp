@@ -1,13 +1,23 @@
-record_startup: VCONT, PDREP and the bias current of the loop on supply ramps of 0.5 ms and 5 ms
+record_startup: VCONT, PDREP and the bias current of the loop on supply ramps of 0.5 ms and 5 ms, bypass as sequenced
 .include $ROOT/spice/loop.spice
 .include $ROOT/spice/array_loads.spice
+.include $ROOT/benches/bypass_shift.spice
 
 * TWO LOOPS, ONE RAMP EACH
-* As in startup, with IREP rising with its loop's supply.
+* As in startup, with IREP rising with its loop's supply and FILT rising 20 ms after the supply
+* has reached its level.
 vb vdda_b 0 pwl(0 0 0.5m {vdd})
 vc vdda_c 0 pwl(0 0 5m {vdd})
-xloop_b pdrep_b vcont_b vbp_b vbn_b vdda_b 0 loop
-xloop_c pdrep_c vcont_c vbp_c vbn_c vdda_c 0 loop
+vddd_source vddd_pad 0 {vddd}
+rddd vddd_pad vddd 50
+vfilt_b filt_b_drive 0 pwl(0 0 20.5m 0 20.500002m {vddd})
+vfilt_c filt_c_drive 0 pwl(0 0 25m 0 25.000002m {vddd})
+rfilt_b filt_b_drive filt_b 50
+rfilt_c filt_c_drive filt_c 50
+xloop_b pdrep_b vloop_b vcont_b bypass_b vbp_b vbn_b vdda_b 0 loop
+xloop_c pdrep_c vloop_c vcont_c bypass_c vbp_c vbn_c vdda_c 0 loop
+xshift_b filt_b bypass_b vddd vdda_b 0 bypass_shift
+xshift_c filt_c bypass_c vddd vdda_c 0 bypass_shift
 xlines_b vbp_b vbn_b vdda_b 0 bias_lines
 xlines_c vbp_c vbn_c vdda_c 0 bias_lines
 xgl_b vcont_b far_b 0 gate_line

@@ -13,12 +13,13 @@ vref_meter VDDA VDDA_REF 0
 vddd VDDD 0 {vddd}
 
 * RESET REFERENCE ON THE ARRAY'S VRST NET
-xref VRST VDDA_REF 0 rst_ref
+xref VRST BYPASS VDDA_REF 0 rst_ref
 xnet VRST 0 vrst_net
 xrow VRST RST FD_ROW 0 vrst_row
 
 * LOOP, GATE LINE AND BIAS LINES
-xloop PDREP VCONT VBP VBN VDDA 0 loop
+xloop PDREP VLOOP VCONT BYPASS VBP VBN VDDA 0 loop
+vbypass BYPASS 0 0
 xgate_line VCONT VCONT_FAR 0 gate_line
 xbias_lines VBP VBN VDDA 0 bias_lines
 irep PDREP 0 5p

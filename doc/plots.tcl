@@ -166,13 +166,13 @@ if {[want ptc]} {
 
 # READ-NOISE TERMS
 if {[want noise_terms]} {
-    set terms {column_line_e ktc_first_e ktc_second_e buffer_e gate_line_e vrst_e}
+    set terms {column_line_e ktc_first_e ktc_second_e buffer_e gate_line_e vrst_pair_e}
     set labels {column kT/C_1 kT/C_2 buffer {gate line} VRST}
     set script ""
     set rows {}
     foreach term $terms label $labels {
         set row [list "\"$label\""]
-        foreach corner $corners {lappend row [analysis::figure [analysis::figures [run_log noise $corner run.log 70]] $term]}
+        foreach corner $corners {lappend row [analysis::figure [analysis::figures [run_log noise $corner post.log 70]] $term]}
         lappend rows $row
     }
     append script "\$terms << EOD\n"

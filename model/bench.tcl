@@ -114,10 +114,15 @@ set r2_d [analysis::mean $r2]
 set fd_floor [tcl::mathfunc::min {*}$fd_levels]
 
 # NOISE TERMS
-set log [spice noise]
+# The noise deck writes its spectra, and its terms come from the bench's own post script.
+spice noise
+set log [file join $dir noise_terms.log]
+if {[catch {exec tclsh [file join $root benches noise.tcl] $dir > $log 2>@1} message]} {
+    error "model bench: the noise terms failed ($message), see $log"
+}
 set noise [analysis::figures $log]
 set chain 0.0
-foreach term {column_line_e buffer_e gate_line_e vrst_e} {
+foreach term {column_line_e buffer_e gate_line_e vrst_pair_e} {
     set chain [expr {$chain + [analysis::figure $noise $term] ** 2}]
 }
 set chain [expr {sqrt($chain)}]

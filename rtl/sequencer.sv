@@ -1,4 +1,4 @@
-// Readout sequencer of one four-row column: reset, select, double sampling, transfer and the valid strobe.
+// Readout sequencer of one four-row column: reset, select, double sampling, transfer, the valid strobe and the gate-line filter.
 
 `timescale 1ns / 1ps
 
@@ -12,7 +12,8 @@ module sequencer #(
     output logic       shs,
     output logic       shr,
     output logic       xfer,
-    output logic       valid
+    output logic       valid,
+    output logic       filt    // gate-line filter in, its bypass open
 );
 
     // SLOT TIMING, IN CLOCKS OF THE ROW
@@ -90,7 +91,8 @@ module sequencer #(
     end
 
     // REGISTERED OUTPUTS
-    // In reset every pixel is held in reset with its row released, so the FDs idle at VRST.
+    // In reset every pixel is held in reset with its row released, so the FDs idle at VRST, and the
+    // gate-line filter is bypassed until the settle count expires, so the loop settles the line directly.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             rst   <= 4'b1111;
@@ -99,7 +101,10 @@ module sequencer #(
             shr   <= 1'b0;
             xfer  <= 1'b0;
             valid <= 1'b0;
+            filt  <= 1'b0;
         end else begin
+            filt <= settled;
+
             for (int i = 0; i < 4; i++) begin
                 rst[i]   <= (row == 2'(i)) && (tick >= RST_ON) && (tick < RST_OFF);
                 sel_b[i] <= !((row == 2'(i)) && (tick < SEL_OFF));

@@ -1,14 +1,16 @@
 * ENAMEL-DUSK
 .subckt enamel_dusk PD0 PD1 PD2 PD3 PDREP VCONT VRST
-+ RST_IN0 RST_IN1 RST_IN2 RST_IN3 SEL_B_IN0 SEL_B_IN1 SEL_B_IN2 SEL_B_IN3 SHS_IN SHR_IN XFER_IN
++ RST_IN0 RST_IN1 RST_IN2 RST_IN3 SEL_B_IN0 SEL_B_IN1 SEL_B_IN2 SEL_B_IN3 SHS_IN SHR_IN XFER_IN FILT_IN
 + RST0 RST1 RST2 RST3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 SHS SHS_B SHR SHR_B XFER XFER_B
 + FD0 FD1 FD2 FD3 OUTS OUTR VDDD VDDA GND
 
 * PHOTODIODE BIAS LOOP
-xloop PDREP VCONT VBP VBN VDDA GND loop
+* The gate-line filter's bypass is closed while FILT is low, and whenever VDDD is absent.
+xloop PDREP VLOOP VCONT FILT_B VBP VBN VDDA GND loop
+xfilt FILT_IN FILT FILT_B VDDD VDDA GND ls_safe
 
 * RESET REFERENCE
-xreference VRST VDDA GND rst_ref
+xreference VRST FILT_B VDDA GND rst_ref
 
 * LEVEL SHIFTERS
 xcontrols RST_IN0 RST_IN1 RST_IN2 RST_IN3 SEL_B_IN0 SEL_B_IN1 SEL_B_IN2 SEL_B_IN3 SHS_IN SHR_IN XFER_IN

@@ -1,8 +1,11 @@
-* LOOP: REPLICA, OTA AND BIAS
-.subckt loop PDREP VCONT VBP VBN VDDA GND
-xreplica PDREP VCONT VDDA GND replica
-xota GND PDREP PDREP VCONT IB VDDA GND ota
+* LOOP: REPLICA, OTA, BIAS AND GATE-LINE FILTER
+* The OTA holds the replica on VLOOP, compensated there by C_C. The array's gate line VCONT hangs
+* from VLOOP through the filter, whose bypass (BYPASS high) is closed until the loop has settled.
+.subckt loop PDREP VLOOP VCONT BYPASS VBP VBN VDDA GND
+xreplica PDREP VLOOP VDDA GND replica
+xota GND PDREP PDREP VLOOP IB VDDA GND ota
 xbias VBP VBN IB VDDA GND bias
+xfilter VLOOP VCONT BYPASS IB VDDA GND filter
 
 * estimated wire loads
 cpdrep PDREP GND 2f

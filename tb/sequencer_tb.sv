@@ -1,4 +1,4 @@
-// Self-checking testbench of the readout sequencer around the column model: row timing, every valid pair, flush frame, settle count and reset.
+// Self-checking testbench of the readout sequencer around the column model: row timing, every valid pair, flush frame, settle count, filter bypass and reset.
 
 `timescale 1ns / 1ps
 
@@ -17,16 +17,17 @@ module sequencer_tb;
     localparam int VALID_SETUP = 10;      // buf2 settles 1 us before VALID
     localparam int VALID_HOLD  = 3;
     localparam int SYNC_CYCLES = 2;       // reset synchronizer: outputs stay in reset this long after release
+    localparam int FILT_LAG    = 2;       // FILT rises at most this long after the settle count
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic [3:0] rst, sel_b;
-    logic       shs, shr, xfer, valid;
+    logic       shs, shr, xfer, valid, filt;
     logic [3:0] product_rst, product_sel_b;
-    logic       product_shs, product_shr, product_xfer, product_valid;
+    logic       product_shs, product_shr, product_xfer, product_valid, product_filt;
 
     sequencer #(.SETTLE_CYCLES(SETTLE)) dut (
-        .clk, .rst_n, .rst, .sel_b, .shs, .shr, .xfer, .valid
+        .clk, .rst_n, .rst, .sel_b, .shs, .shr, .xfer, .valid, .filt
     );
 
     // COLUMN MODEL WITH KNOWN EXPOSURES
@@ -49,12 +50,12 @@ module sequencer_tb;
     sequencer product (
         .clk, .rst_n,
         .rst(product_rst), .sel_b(product_sel_b), .shs(product_shs), .shr(product_shr),
-        .xfer(product_xfer), .valid(product_valid)
+        .xfer(product_xfer), .valid(product_valid), .filt(product_filt)
     );
 
     int failures = 0;
     int cycle = 0;  // clock edges since reset release
-    logic [11:0] unknown_bits = '0;
+    logic [12:0] unknown_bits = '0;
     bit checking_unknowns = 0;
 
     task automatic fail(input string what);
@@ -75,9 +76,9 @@ module sequencer_tb;
         else        cycle <= cycle + 1;
 
     // UNKNOWN OUTPUTS AFTER RESET
-    wire [11:0] outputs = {rst, sel_b, shs, shr, xfer, valid};
+    wire [12:0] outputs = {rst, sel_b, shs, shr, xfer, valid, filt};
     task automatic note_unknowns();
-        for (int b = 0; b < 12; b++)
+        for (int b = 0; b < 13; b++)
             if ($isunknown(outputs[b]))
                 unknown_bits[b] = 1'b1;
     endtask
@@ -91,6 +92,7 @@ module sequencer_tb;
         if (rst !== 4'b1111) fail({"RST not all asserted ", when});
         if (sel_b !== 4'b1111) fail({"SEL_B not all released ", when});
         if ({shs, shr, xfer, valid} !== 4'b0000) fail({"SHS, SHR, XFER or VALID high ", when});
+        if (filt !== 1'b0) fail({"FILT high, so the filter is not bypassed, ", when});
     endtask
 
     always @(negedge clk)
@@ -246,11 +248,36 @@ module sequencer_tb;
         end
     end
 
+    // FILTER BYPASS
+    // FILT stays low through reset and the settle count, rises once right after it, and stays high.
+    int filt_rise = -1;
+    int filt_rises = 0;
+    logic filt_q = 1'b0;
+    always @(negedge clk) begin
+        if (!rst_n) begin
+            filt_rise = -1;
+            filt_q = 1'b0;
+        end else if (checking_unknowns) begin
+            if (!filt_q && filt === 1'b1) begin
+                if (cycle < SETTLE || cycle > SETTLE + SYNC_CYCLES + FILT_LAG)
+                    fail($sformatf("FILT rose at cycle %0d, the settle count ends at %0d", cycle, SETTLE));
+                filt_rise = cycle;
+                filt_rises++;
+            end
+            if (filt_q && filt !== 1'b1) fail("FILT fell while running");
+            filt_q = filt;
+        end
+    end
+
     // PRODUCT SETTLE COUNT
     int product_first_valid = -1;
-    always @(negedge clk)
+    int product_filt_rise = -1;
+    always @(negedge clk) begin
         if (rst_n && product_valid === 1'b1 && product_first_valid < 0)
             product_first_valid = cycle;
+        if (rst_n && product_filt === 1'b1 && product_filt_rise < 0)
+            product_filt_rise = cycle;
+    end
 
     // ASYNCHRONOUS RESET BETWEEN EDGES
     task automatic assert_reset();
@@ -295,15 +322,20 @@ module sequencer_tb;
         run_cycles(2);
         rst_n = 1'b1;
         product_first_valid = -1;
+        product_filt_rise = -1;
         run_cycles(PRODUCT + 4 * ROW_CYCLES + ROW_CYCLES);
         if (product_first_valid < PRODUCT || product_first_valid > PRODUCT + 4 * ROW_CYCLES + ROW_CYCLES)
             fail($sformatf("product VALID first at cycle %0d", product_first_valid));
+        if (product_filt_rise < PRODUCT || product_filt_rise > PRODUCT + SYNC_CYCLES + FILT_LAG)
+            fail($sformatf("product FILT rose at cycle %0d", product_filt_rise));
+        if (filt_rises != 3) fail($sformatf("FILT rose %0d times in three starts", filt_rises));
         if (slots < 1000) fail($sformatf("only %0d row slots checked", slots));
 
         if (pairs_checked < 14) fail($sformatf("only %0d valid pairs checked", pairs_checked));
         $display("slots_checked = %0d", slots);
         $display("pairs_checked = %0d", pairs_checked);
         $display("product_first_valid_cycle = %0d", product_first_valid);
+        $display("product_filt_rise_cycle = %0d", product_filt_rise);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", $countones(unknown_bits));
         // +strict makes a failure end the simulator with an error, for make test

@@ -31,3 +31,16 @@ The unweighted √2·C_PD limits of the same spectra are 9.67 e- at 1 pA and 11.
 The estimates here are 4 to 5% above the noise bench's gate-line figures at tt (0.625, 8.64, 0.958 and 1.819 e-). The injected spectrum only approximates the loop's own, since it is a white source sized on the 3 to 30 Hz plateau, and the check compares each estimate with the transient of the same spectrum.
 
 The run took 93 s under `signoff sim` and 76 s for the seed-2 copy run directly.
+
+## On the filtered gate line
+
+Everything above was run on the loop that drove the gate line directly. With the loop compensated at VLOOP and the gate line behind the filter, the check was rerun (`signoff sim signoff/checks/noise_weighting.toml noise_weighting --corner tt`, schematic loop and extracted pixel, in the working tree of this change). A white source in series at VCONT would no longer stand for the loop's noise, because C_F works against the line there and leaves a shelf of 0.03 above 20 Hz. The trrandom source now drives a current into PDREP, where the replica's shot noise enters, sized from the loop's noise at VLOOP referred to that current (1.807 fA/√Hz, 1.019 times 2q(IREP + I_CG), flat within 10% from 20 Hz to 1 kHz). It reaches the line through the loop, C_C and the filter, as the loop's own noise does. The deck writes its transfers and the transient's block statistics, and benches/noise_weighting.tcl computes each estimate with the noise bench's own procedures. The source holds each value for 20 us, the record is 1.03 s with the first 30 ms dropped, and it is cut into 20 blocks.
+
+| pixel | T | estimate (e-) | transient, seed 1 | ratio | standard error | transient, seed 2 | ratio | standard error |
+|---|---|---|---|---|---|---|---|---|
+| 1 pA | 75.5 us | 0.003027 | 0.003022 | 0.998 | 1.3% | 0.002955 | 0.976 | 2.2% |
+| 1 pA | 3.0 ms | 0.0698 | 0.0681 | 0.975 | 3.1% | 0.0672 | 0.962 | 3.6% |
+| 20 pA | 75.5 us | 0.003834 | 0.003825 | 0.997 | 1.2% | 0.003759 | 0.980 | 2.1% |
+| 20 pA | 150 us | 0.007569 | 0.007551 | 0.998 | 1.2% | 0.007417 | 0.980 | 2.1% |
+
+Every transient figure lies within 1.1 standard errors of its estimate. The check covers the loop's part of the gate-line term only. The line's wire (0.047 e-) and the filter's devices (0.010 e-) are not injected, and at the frame the wire leads the noise bench's gate-line figure. Seed 2 was run from a copy of seed 1's generated deck with the seed option changed, under signoff's own start-up file, because signoff does not take a noise seed. A run takes 104 to 115 s.
