@@ -549,15 +549,17 @@ namespace eval noise {
     }
 }
 
+# The run folder from the command line, else signoff's SIGNOFF_DIR
+proc noise::run_folder {script arguments} {
+    global env
+    if {[llength $arguments] > 0} {return [lindex $arguments 0]}
+    if {[info exists env(SIGNOFF_DIR)]} {return $env(SIGNOFF_DIR)}
+    puts stderr "usage: tclsh $script RUN_FOLDER (or SIGNOFF_DIR set)"
+    exit 2
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 0} {
-        set dir [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set dir $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "usage: tclsh benches/noise.tcl RUN_FOLDER (or SIGNOFF_DIR set)"
-        exit 2
-    }
+    set dir [noise::run_folder benches/noise.tcl $argv]
     if {[catch {noise::print [noise::measure $dir]} message]} {
         puts stderr "noise: $message"
         exit 1

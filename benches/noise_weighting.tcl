@@ -86,14 +86,7 @@ namespace eval weighting {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 0} {
-        set dir [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set dir $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "usage: tclsh benches/noise_weighting.tcl RUN_FOLDER (or SIGNOFF_DIR set)"
-        exit 2
-    }
+    set dir [noise::run_folder benches/noise_weighting.tcl $argv]
     if {[catch {weighting::measure $dir} figures]} {
         puts stderr "noise_weighting: $figures"
         exit 1

@@ -205,3 +205,82 @@ Review of the first circuit
      - Find the cause and netlist the junctions.
      - offset, cg and frame with the junctions.
      - Closed with a capacitor. The combined kit card gives the pw2dn diode a series resistance of 900e-12 divided by its area, which no Newton step can converge across when the anode is off ground. The p-well junction is a 114 fF capacitor and the deep n-well's own junction is the kit's ps2dn diode (note column-buf2-dnw).
+
+Review of the built specification
+---------------------------------
+
+With both configurations at SIGNOFF PASS, the landed design was reviewed again by reading it and by
+simulating cases that no bench had tried. The figures below come from the CI run named in the
+README, on the drawn pixel, col_load and dds and every other block from its schematic, unless a row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - A bright spot reads dark: above about 57 pA the reset sample follows a fast-falling FD, so the pair shrinks as light grows, and at 1 and 3 nA the frame stops in ngspice.
+     - high
+     - An anti-eclipse clamp on the column during SHR, and a bench reading 0.1, 1 and 3 nA beside a dark pixel.
+     - bench bright (bright_margin_mv, blooming_mv).
+     - Open. Not built yet (listed in signoff/pending as bright).
+   * - U2
+     - The pair's FD reset noise was reported for one reset, while its two samples come from two independent resets.
+     - medium
+     - Report the pair's reset noise, the single reset's apart, the dark pair's whole noise, and the frame-store readout's noise.
+     - noise prints reset_noise_e (pair), reset_single_noise_e, dark_pair_noise_e and cds_read_noise_e at every corner and both temperature ends.
+     - Closed. noise prints the pair's reset noise, 29.8 to 33.6 e-, the single reset's, 21.1 to 23.7 e-, a dark pair's 30.3 to 34.1 e-, and the frame-store readout's 5.9 to 6.9 e- at the corners and both temperature ends (note noise-as-seen). The datasheet says how a frame store removes the reset noise.
+   * - U3
+     - The sequencer makes only one integration (75.5 us), so the operating range and the cg, linearity and noise exposures are out of its reach.
+     - high
+     - Exposure control by two configuration inputs, a shutter reset and blanking.
+     - seq and bench exposure.
+     - Open. Not built yet (listed in signoff/pending as exposure).
+   * - U4
+     - The drawn pixel has no photodiode and the column slice is wider than the pixel, so the core cannot tile.
+     - high
+     - Draw the photodiode's well, fit the slice to the pitch, draw the loop.
+     - core.toml with the real pixel, two abutted columns, loop.toml.
+     - Open. Not built yet (listed in signoff/pending as tiling and loop).
+   * - U5
+     - Noise common to a row (gate line 8.4 to 9.5 e- at 3 ms, VRST 3.2 to 4.2 e- over a pair) was added as if it were each pixel's own.
+     - high
+     - Print the row noise apart within 2 e-, filter the gate line below the integration's band, lower VRST's noise bandwidth.
+     - noise prints row_noise_e (project row within 2 e-) and vrst_pair_e (project row within 1.5 e-).
+     - Closed. The gate line is filtered at 0.50 to 0.65 Hz on the whole array, and the reset reference's array follower takes its gate through a filter of about 9 GOhm outside its loop. The gate-line term is 0.08 to 0.10 e-, VRST's pair noise at most 0.37 e- and the row noise at most 0.38 e- at the corners and both temperature ends, and 0.64 e- at the crossings (notes loop-gate-line-filter and column-rst-ref-noise, doc/crossings.md). Read noise is 5.1 to 6.1 e- at the corners and 4.9 to 6.5 e- at the crossings.
+   * - U6
+     - The loop was stable only into the whole array's gate line (35 to 39 deg with one column's share).
+     - high
+     - Compensate the loop at its own output VLOOP, feed the gate line through a filter with a start-up bypass released by the sequencer.
+     - loop_ac on the whole array and loop_ac_small on 1/256 of it at every corner, the load record from 1/256 to twice the array at every corner and crossing, startup with the bypass as the sequencer drives it, filter.
+     - Closed. The OTA drives VLOOP with 182 pF, and VCONT hangs from it through a biased weak-inversion resistor of 396 to 515 MOhm with 18 pF. The phase margin is 66.8 to 72.0 deg at the corners and 64.0 to 74.7 deg at the crossings, the same within 0.003 deg for every load from 1/256 to twice the array's. The bypass shifter closes the bypass without VDDD, settling takes at most 17.6 ms with the bypass as the sequencer drives it, the filter's DC error is within 0.08 mV and the bypass step within 0.065 mV (note loop-gate-line-filter).
+   * - U7
+     - col_headroom took V_DSAT from the bias block's diode, not from the column load.
+     - medium
+     - Measure V_DS and the saturation edge on the column load itself.
+     - cg sweeps the drain of a second drawn column load on the column's VBP from COL's level at the reset sample, and takes the edge where its output conductance has doubled.
+     - Closed. The load's headroom is 206 mV at ss_cold, smaller than the 309 mV that the bias diode's V_DSAT gave, and its saturation edge lies at 177 mV of V_DS there.
+   * - U8
+     - The PD-bias mismatch run reaches about 2 sigma with 20 samples, while 65,536 pixels need about 4.5 sigma.
+     - medium
+     - Print the mean and sigma of the PD bias over a population of pixels and their 4.5 sigma bound.
+     - pdspread, project row pd_bias_spread within 100 mV over 20 mismatch samples at 0 and 70 C.
+     - Closed. The population's 4.5 sigma bound is 52 to 69 mV over 20 samples at tt, 0 and 70 C, with a pixel sigma of 3.5 to 5 mV.
+   * - U9
+     - Start-up with IREP already flowing before VDDA rises was never run, and start-up with VDDD absent depended on a latch's random state.
+     - medium
+     - Run the case, and give the bypass's level shifter a defined state without VDDD.
+     - startup cases d and e, ls prints bypass_without_vddd_error_mv (project row).
+     - Closed. Both cases settle within the row (13.2 and 14.1 ms at ss_cold), and the bypass line stays at VDDA without VDDD at every corner and crossing (note logic-bypass-shifter).
+   * - U10
+     - The frame's start check stopped a mismatch sample whose PDREP sat 6 to 7.5 mV from 0 V, the OTA's own offset.
+     - low
+     - Check that the loop and the reference do not move before the sequencer starts, instead of PDREP's level.
+     - frame prints start_drift_uv and stops above 20 uV.
+     - Closed. The frame's start drift is 0.4 uV at tt.

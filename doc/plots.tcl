@@ -179,7 +179,7 @@ if {[want noise_terms]} {
     foreach row $rows {append script [join $row " "] \n}
     append script "EOD\n"
     append script "set style data histograms\nset style histogram clustered gap 1\nset style fill solid 0.8 border -1\n"
-    append script "set ylabel 'e- rms at the FD'\nset yrange \[0:*\]\nset key top left\n"
+    append script "set ylabel 'e- rms at the FD'\nset yrange \[0:*\]\nset key top right\n"
     append script "plot \$terms using 2:xtic(1) lc rgb '[dict get $colours tt]' title 'tt', '' using 3 lc rgb '[dict get $colours ss_cold]' title 'ss_cold', '' using 4 lc rgb '[dict get $colours ff_hot]' title 'ff_hot'\n"
     gnuplot noise_terms $script
 }
@@ -210,7 +210,7 @@ if {[want pm_load]} {
         append script [data_block pm_$corner [list [column $table c_gl_pf] [column $table pm_deg]]]
         lappend plots "\$pm_$corner with linespoints lc rgb '[dict get $colours $corner]' title '$corner'"
     }
-    append script "set logscale x\nset xlabel 'gate-line capacitance (pF)'\nset ylabel 'phase margin (deg)'\n"
+    append script "set logscale x\nset xlabel 'gate-line capacitance (pF)'\nset ylabel 'phase margin (deg)'\nset yrange \[50:90\]\n"
     append script "set arrow from graph 0, first 60 to graph 1, first 60 nohead dt 3 lc rgb 'black'\n"
     append script "plot [join $plots {, }]\n"
     gnuplot pm_load $script

@@ -67,3 +67,19 @@ before the model bench's last clean-up), whose transistor chain is the cg testbe
   over the 12 e- stretch row. The gate line's replica shot noise is 10 to 11 e- of it there.
 
 The mismatch rows (pd_bias_mismatch, column_offset) were not run at the crossings.
+
+## The filtered loop
+
+After the loop was compensated at VLOOP, the gate line filtered, and the reset reference given its filtered follower, the benches those changes touch ran again at the seven crossings, outside CI: `signoff sim signoff/crossings/crossings.toml loop_ac loop_ac_small filter startup pdbias noise` on commit 40b0bbb's netlists (3 min 21 s of wall time on 8 cores, results in build/signoff/crossings_loop). pixel, col_load and dds are extracted and every other block is a schematic. Every row of those benches was met at every crossing and temperature that ran. One pdbias run (fs_cold_high at 0 C) hit its time-out while every run went at once. Run alone afterwards it took about 80 s and gave 44.8 mV, and that case is recorded in signoff/pending as pdbias-runtime. Each cell is the figure nearest its limit over the temperatures run.
+
+| crossing | loop_ac pm (deg) | loop_ac_small pm (deg) | R_F (MOhm) | settle (ms) | bias start (ms) | filter DC error (mV) | bypass step (mV) | pd_bias (mV) | read noise (e-) | row noise (e-) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 71.7 | 71.7 | 479 | 14.6 | 0.75 | -0.072 | -0.051 | 46.9 | 5.76 | 0.36 |
+| fs_cold_high | 67.3 | 67.3 | 485 | 16.9 | 0.61 | -0.076 | -0.056 | 44.8 | 5.95 | 0.36 |
+| fs_cold_low | 68.5 | 68.5 | 515 | 17.6 | 0.67 | -0.080 | -0.048 | 44.8 | 5.93 | 0.35 |
+| sf_cold_low | 71.5 | 71.5 | 402 | 16.1 | 0.64 | -0.063 | -0.050 | 50.7 | 5.91 | 0.62 |
+| sf_hot_high | 74.7 | 74.7 | 405 | 13.0 | 0.76 | -0.060 | -0.058 | 50.9 | 5.90 | 0.64 |
+| ff_hot_res_high | 74.2 | 74.2 | 484 | 14.9 | 0.63 | -0.072 | -0.055 | 46.9 | 5.51 | 0.35 |
+| ss_cold_res_low | 64.0 | 64.0 | 396 | 14.9 | 0.61 | -0.062 | -0.050 | 49.4 | 6.52 | 0.36 |
+
+The read noise is 4.9 to 6.5 e- over the crossings and both temperature ends, so the 12 e- stretch row that three crossings missed before is met at all of them, and so is the 8 e- project row. The frame-store readout's noise is 5.5 to 7.5 e-. The phase margin into any load from 1/256 to twice the array's line (benches/record_pm_load.sp) varied by under 0.003 deg from the figures above at every crossing, in a run of the record bench through a scratch configuration (note loop-gate-line-filter).

@@ -21,7 +21,7 @@ The readout is a chain of fitted transfers:
 - At SHS, V_CS1 = a + b V_COL, plus the kT/C of C_S1 and one sample of the chain noise. At SHR, V_CR1 = a_R + b V_COL, plus the kT/C of C_R1.
 - OUTS = g(V_CS1) and OUTR = g(V_CR1) + d_R, where g is a quadratic of the second buffer with its transfer switch. At XFER's falling edge each output adds the kT/C of C_S2 or C_R2.
 
-The chain noise is the root sum of the noise bench's column, buffer, gate-line and VRST terms, referred to the FD in electrons.
+The chain noise is the root sum of the noise bench's column, buffer, gate-line and VRST terms, referred to the FD in electrons. VRST enters as its pair noise weighted over the time between the pair's two resets (vrst_pair_e), as in the noise bench's read noise, and the bench's terms come from its post script, benches/noise.tcl.
 
 ## Parameters
 
@@ -37,7 +37,7 @@ The chain noise is the root sum of the noise bench's column, buffer, gate-line a
 | Is, n_J | benches/model_photodiode.sp | a photodiode swept forward to -0.7 V |
 | Is_C, n_C | benches/model_photodiode.sp | a pixel's FD swept below ground to -0.5 V, its common gate and reset off and VRST at 1.5 V |
 | f, a, b, a_R, g, d_R | benches/model_readout.sp | ten read slots of a driven FD, 0 to 1.1 V below the reset level |
-| C_S1, C_S2, chain noise | benches/noise.sp | the noise bench at the same corner |
+| C_S1, C_S2, chain noise | benches/noise.sp with benches/noise.tcl | the noise bench at the same corner |
 
 The transistor chain's conversion gain comes from `benches/cg.sp`, run in the same way. The model then runs in Icarus with the cg testbench's exposures (4 pA for 80 us and 400 us), a 64-point linearity sweep at 18.5 pA from 15.5 us to 155.5 us, and the lag cases. `cg_error_pct` is the magnitude of the model's gain error against the chain's. The measurement procedures are in `model/analysis.tcl`, with tests in `tests/model_test.tcl`.
 

@@ -38,3 +38,8 @@ Each note records one design failure met while building the column, with its cau
 | noise-stretch | read noise against the 12 e- stretch row, and where it is still missed |
 | noise-weighting | the seeded transient check of the gate-line weighting |
 | model-fd-capacitance | the FD capacitance that the model integrates on, and other failures met building the model |
+| loop-gate-line-filter | the loop compensated at VLOOP, the gate-line filter and its bypass |
+| loop-pd-spread | the PD-bias spread over a pixel population, and why it is a bench of its own |
+| logic-bypass-shifter | the bypass level shifter and its supply detector |
+| column-rst-ref-noise | the reset reference's filtered follower |
+| noise-as-seen | the noise figures a user sees, and the noise bench's arithmetic |

@@ -21,3 +21,7 @@ The cg bench prints `col_headroom_mv`, the load's V_SD at the reset sample less 
 These runs still have the old reset reference, so the FD sits below 1.30 V at ss_cold and sf, 0 C. At 1.35 V the COL level rises by about 0.12 V and the margin at sf, 0 C stays near 0.19 V. The new reference's runs are in the README.
 
 Other figures moved in the same runs, which also took VCONT from the loop: the noise bench's column-line term fell from 6.1 to 7.2 e- to 3.4 to 3.9 e- over the three corners at 0 and 70 C, the linearity row at ss_cold rose from 0.70% to 0.78% (0.43% of it in the readout), and the startup bench's bias start-up time, which now charges 134 pF of VBP line, rose to 0.72 ms at ss_cold and 0.87 ms at ff, 70 C, 3.0 V against the 1 ms row.
+
+## Headroom measured on the load itself
+
+The headroom row took V_DSAT from the bias block's VBP diode, on the argument that it has the load unit's geometry and current density (finding U7). The cg bench now places a second drawn column load on the column's VBP, with a supply of its own, and after the reads sweeps its drain from COL's level at the reset sample up to 20 mV under VDDA in 5 mV steps. The saturation edge is the V_DS at which the load's output conductance has doubled from its value at the read. A 1% fall of the current was tried first, but channel-length modulation alone takes the current 1% down over about 80 mV at ss_cold, so that edge sat at 308 mV and said more about the load's output resistance than about its saturation. At ss_cold the load carries 3.2 uA at 384 mV of V_DS with its edge at 177 mV, so the headroom is 206 mV, against 309 mV from the diode's BSIM V_DSAT (cg at ss_cold, working tree of commit 40b0bbb). A 1 mV sweep made the ff_hot run take over 5 minutes, because every point needs gmin stepping with the filtered reference in the deck, so the step is 5 mV and the bench's minutes is 10.

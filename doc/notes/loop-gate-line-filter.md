@@ -23,7 +23,7 @@ The twin's current enters VLOOP, and without a return the OTA would have to sink
 
 ## Results
 
-Runs of `signoff sim` on the schematic loop with the extracted pixel, this machine, helper run folder of this issue. loop_ac breaks the loop at the OTA's input with the boost off into the whole array's gate line behind the filter. loop_ac_small is the same deck with 1/256 of the line (benches/loop_break.spice is their shared body), and its figures agree with loop_ac's within 0.01 deg. benches/record_pm_load.sp swept 19 loads from 1/256 to twice the array at every corner and crossing, and the phase margin moved by less than 0.003 deg over that range.
+Runs of `signoff sim` on the schematic loop with the extracted pixel, in the working tree that became commit 40b0bbb; the corners agree with the CI run of that commit and the crossings with doc/crossings.md. loop_ac breaks the loop at the OTA's input with the boost off into the whole array's gate line behind the filter. loop_ac_small is the same deck with 1/256 of the line (benches/loop_break.spice is their shared body), and its figures agree with loop_ac's within 0.01 deg. benches/record_pm_load.sp swept 19 loads from 1/256 to twice the array at every corner and crossing, and the phase margin moved by less than 0.003 deg over that range.
 
 | corner | pm_deg | ugf_hz | loop gain (dB) | VLOOP (V) | R_F (MOhm) | corner, array / one column (Hz) |
 |---|---|---|---|---|---|---|

@@ -22,12 +22,15 @@ The column's noise run now starts at 0.1 Hz, because the frame-store interval re
 
 ## Results
 
-`signoff sim` of the noise bench on the filtered loop and the quiet reference, drawn pixel, col_load and dds, in the working tree of this change. The sign-off figures are in the README.
+The noise bench in the CI run of commit 40b0bbb, on the filtered loop and the quiet reference, drawn pixel, col_load and dds.
 
 | figure (e- rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| read_noise_e | 5.48 | see README | see README |
+| read_noise_e | 5.48 | 5.09 | 6.13 |
 | reset_noise_e | 31.30 | 29.90 | 33.44 |
-| row_noise_e | 0.35 | | |
-| cds_read_noise_e | 6.25 | | |
+| reset_single_noise_e | 22.13 | 21.14 | 23.65 |
+| dark_pair_noise_e | 31.78 | 30.33 | 34.00 |
+| row_noise_e | 0.347 | 0.336 | 0.365 |
+| cds_read_noise_e | 6.25 | 5.89 | 6.90 |
 | gate_line_e | 0.086 | 0.090 | 0.084 |
+| vrst_pair_e | 0.336 | 0.323 | 0.355 |

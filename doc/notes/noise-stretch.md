@@ -33,3 +33,7 @@ The replica's noise density at VCONT is set by IREP, which the bench supplies, t
 ## Attempts
 
 The stretch row is met at every sign-off corner and temperature end, so no design change was tried. The crossing misses above are listed and not mended.
+
+## After the gate-line filter
+
+With the gate line filtered and VRST's follower filtered, the gate-line and VRST terms fell under 0.1 e- and 0.4 e-, and the read noise is 5.1 to 6.1 e- at the corners and 4.9 to 6.5 e- at the seven crossings (doc/crossings.md, "The filtered loop"). The stretch row is met everywhere that ran.
