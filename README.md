@@ -106,12 +106,12 @@ and VRST cancel in it while the column's own noise is weighted over an integrati
 | figure | tt | ss_cold | ff_hot | worst at 0 and 70 C |
 |---|---|---|---|---|
 | read noise (read_noise_e) | 5.48 | 5.09 | 6.13 | 6.13 |
-| pair reset noise (reset_noise_e) | 31.30 | 29.90 | 33.44 | |
-| single reset (reset_single_noise_e) | 22.13 | 21.14 | 23.65 | |
-| dark pair (dark_pair_noise_e) | 31.78 | 30.33 | 34.00 | |
+| pair reset noise (reset_noise_e) | 31.30 | 29.90 | 33.44 | 33.55 |
+| single reset (reset_single_noise_e) | 22.13 | 21.14 | 23.65 | 23.72 |
+| dark pair (dark_pair_noise_e) | 31.78 | 30.33 | 34.00 | 34.05 |
 | row noise, gate line and VRST (row_noise_e) | 0.347 | 0.336 | 0.365 | 0.38 |
-| frame-store readout (cds_read_noise_e) | 6.25 | 5.89 | 6.90 | |
-| gate line (gate_line_e) | 0.086 | 0.090 | 0.084 | |
+| frame-store readout (cds_read_noise_e) | 6.25 | 5.89 | 6.90 | 6.90 |
+| gate line (gate_line_e) | 0.086 | 0.090 | 0.084 | 0.090 |
 | VRST over a pair (vrst_pair_e) | 0.336 | 0.323 | 0.355 | 0.37 |
 
 The gate-line term fell from 8.4 to 9.5 e- to under 0.1 e- behind the filter, and VRST's pair noise
