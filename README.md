@@ -173,7 +173,7 @@ prints.
 | `make plots PLOTS_RUN=...` | the datasheet's curves in doc/plots from a sign-off run and the records |
 
 `.ci/run` took 1128 s of wall time on 8 cores for the whole check on a clean clone with an empty
-HOME (commit 40b0bbb), every bench of a configuration running at once. The longest single runs are
+HOME (commit 40b0bbb, and 988 s for commit 88a68cf, which gave the same figures), every bench of a configuration running at once. The longest single runs are
 the model bench (about 6 minutes a corner when the machine is loaded), frame (about 150 s), cg (95
 to 125 s, of which the column-load sweep takes a third), the flow (about 95 s) and pdbias (14 to 90
 s, listed as pdbias-runtime in `signoff/pending`). Each bench's time-out (`minutes`) is at least
