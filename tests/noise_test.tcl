@@ -1,6 +1,9 @@
 set root [file normalize [file dirname [info script]]/..]
 source [file join $root benches noise.tcl]
 set cases [file join $root tests cases noise]
+
+# The binary inputs are waveform files, which the project does not commit, so they are written anew.
+exec tclsh [file join $cases make_cases.tcl]
 source [file join $root tests harness.tcl]
 
 proc near {value expected tolerance} {
