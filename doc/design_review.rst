@@ -284,3 +284,9 @@ says otherwise.
      - Check that the loop and the reference do not move before the sequencer starts, instead of PDREP's level.
      - frame prints start_drift_uv and stops above 20 uV.
      - Closed. The frame's start drift is 0.4 uV at tt.
+   * - U11
+     - rst_n released before the supplies are in range, or high through a VDDA dip, leaves VRST low behind open bypasses.
+     - low
+     - Datasheet: rst_n low until both supplies are in range.
+     - None; a rule of use.
+     - Closed in the datasheet.

@@ -33,7 +33,7 @@ The core, two mirrored pixels with their column load and dds slice, is drawn in 
 | VDDD | supply | 1.62 to 1.98 V |
 | GND | ground | the IP's only ground, which is also the substrate |
 
-The sequencer's ports are clk (10 MHz), rst_n (active low), rst[3:0], sel_b[3:0], shs, shr, xfer, valid and filt. rst_n asserts every output at once, and a two-flop synchronizer releases them on the second clock edge after it rises.
+The sequencer's ports are clk (10 MHz), rst_n (active low), rst[3:0], sel_b[3:0], shs, shr, xfer, valid and filt. rst_n asserts every output at once, and a two-flop synchronizer releases them on the second clock edge after it rises. Hold rst_n low until VDDA and VDDD are within their ranges, and assert it again whenever VDDA leaves its range; release it once both are back. The gate line and VRST reach their levels only while the bypasses are closed, that is while FILT is low. A start that breaks this rule fails. If the settle count expires before the gate line and VRST are up, as when rst_n is released early in a slow supply ramp, or if VDDA dips while the sequencer runs, the bypasses stand open while VRST is low. VRST then recovers only through its filter of about 9 GOhm and 15 pF, far slower than the 20 ms count, and until it does the FD resets below its 1.30 V and loses its swing; any error left on VCONT likewise recovers only through the gate line's filter.
 
 The IP works from 0 to 70 C.
 
@@ -52,7 +52,7 @@ A row takes 200 clocks of 100 ns and a frame four rows, 80 us. In row i's slot:
 | 105 | XFER closes, and stays closed until clock 15 of the next slot |
 | 125 to 10 of the next slot | VALID, if the pair comes from a full integration |
 
-The integration runs from RST's falling edge to the next SHS, 75.5 us. The pair's two samples come from different resets. OUTS and OUTR hold row i's pair from its XFER to the next row's. In reset the sequencer holds every RST asserted and every SEL_B released, so the FDs idle at VRST. After reset it runs one flush frame and holds VALID low until the loop-settle count of 200,000 clocks (20 ms) has expired. FILT is low in reset and rises one clock after the settle count expires, which opens both filters' bypasses. The loop must therefore have settled within the count, which it does in 17.6 ms at worst.
+The integration runs from RST's falling edge to the next SHS, 75.5 us. The pair's two samples come from different resets. OUTS and OUTR hold row i's pair from its XFER to the next row's. In reset the sequencer holds every RST asserted and every SEL_B released, so the FDs idle at VRST. After reset it runs one flush frame and holds VALID low until the loop-settle count of 200,000 clocks (20 ms) has expired. FILT is low in reset and rises one clock after the settle count expires, which opens both filters' bypasses. The loop must therefore have settled within the count, which it does in 17.6 ms at worst from the start of supply ramps of up to 5 ms (bench startup).
 
 ## Operating range
 
@@ -179,7 +179,7 @@ Phase margin against the gate line's capacitance, from 1/256 of the array's line
 
 ![Start-up](plots/startup.png)
 
-VCONT after VDDA ramps of 0.5 ms and 5 ms at tt, with the bypass closed as the sequencer holds it (`make records`, schematic loop, run of commit 40b0bbb). VCONT is within 2 mV of its final 0.376 V 11.7 ms and 15.5 ms from the start of the ramp, before the bypass opens 20 ms after the supply is up.
+VCONT after VDDA ramps of 0.5 ms and 5 ms at tt, with the bypass closed as the sequencer holds it (`make records`, schematic loop, run of commit 40b0bbb). VCONT is within 2 mV of its final 0.376 V 11.7 ms and 15.5 ms from the start of the ramp, before the bypass opens 20 ms after the supply is up, as it does when rst_n is held low until both supplies are within their ranges. Releasing rst_n early in a slow ramp, or keeping it high through a VDDA dip, fails: the bypasses are then open while VRST is still off its level (see rst_n under Ports and supplies).
 
 ![Lag](plots/lag.png)
 
